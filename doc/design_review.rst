@@ -1,0 +1,146 @@
+Design review findings
+======================
+
+This table keeps every finding against the plan, with the fix and what covers it.
+R1 to R12 come from the first review of the plan, in which three readers with no part
+in it each hunted one kind of fault. S1 and S2 are cases from a second reading of the
+plan and the specification, in which nothing was simulated. A finding whose cover is
+a later part stays on ``signoff/pending`` until that part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With the best_point or phase_sign patch, lcapy and ngspice still agree at the
+       returned point, because both simulate the same circuit, so comparing transfer
+       functions misses the fault. Reading a committed optimum never runs the patched
+       code.
+     - high
+     - ``make check-optimum`` runs a small fixed-seed search and holds the figures the
+       search reports against figures that the analytic reference recomputes with figure
+       code of its own.
+     - The optimiser step: the two cost-function ``[[fault]]`` entries and a unit test of
+       ``check-optimum`` on a hand-built wrong report. Not built yet (pending).
+   * - R2
+     - The raux_short and cmim_halved patches edit the layout script, but the copy still
+       holds the clean GDS and extracted netlist, so the rows pass and the faults check
+       fails on every run.
+     - high
+     - Both entries carry ``build = "make layout pex"`` with relative paths, and our
+       extraction writes what is drawn even when it no longer matches. A refusal by the
+       command becomes a ``tool:`` row, never a retargeted fault.
+     - The faults check on the first whole ``qaf`` layout. Not built yet (pending). The
+       extraction builder (``layout/pex_netlist.py``) already writes what is drawn,
+       including shorted ports, and its unit tests hold that.
+   * - R3
+     - Magic does not extract a spiral, so a flattened spiral shorts LA to LB. The kit's
+       xschem inductor symbol writes ``m=`` and names its pins p, m and a blank third, so
+       it fits neither the extraction nor our model.
+     - high
+     - The spiral is the kit's KLayout PCell, read into Magic after ``gds readonly
+       true``. Our own symbol (``xschem/spiral.sym``) and model subcircuit have exactly
+       the terminals of the kit deck's extracted inductor2 (LA, LB and the substrate),
+       and no ``m=``. Our extraction cuts each spiral at its midpoint before Magic
+       extracts it and puts the spiral back as one device.
+     - The two spiral test cells: ``signoff run`` passes DRC, LVS (the command runs the
+       kit's KLayout deck for cells with an inductor2) and pex on both, and
+       ``tests/test_pex_netlist.py`` and ``tests/test_characterise.py`` cover the builder
+       and the model through extraction. Run record: ``runs/extract.md``.
+   * - R4
+     - The rppd heads have -950 ppm/K against +170 ppm/K in the body, so a 50 ohm Raux
+       reads 45.6 ohm at bcs and 125 C and 53.9 ohm at wcs and -40 C, beyond the first
+       plan's two corners. The first plan also assumed a fixed plus or minus 10 %.
+     - high
+     - The locked specification holds every res and cap pairing at -40 C and 125 C (nine
+       corners). Corner values come from the kit's models at temperature.
+     - The locked limits (checked by the command's lock check on every run), and the
+       corner study of the package step (pending).
+   * - R5
+     - The Monte Carlo row ran at the typical corner only. With 1 % rppd sigma, a design
+       at 3.9 deg at rc_high reads about 5.2 deg as mean plus 3 sigma there.
+     - high
+     - The locked row runs its 40 samples at typical and at the four corners where res
+       and cap move together.
+     - The locked limits. The row itself is pending until the ``qaf`` block exists.
+   * - R6
+     - R and C move together at the corners while L does not, so RC and L/R move in
+       opposite directions. An ideal two-section estimate gives 14 deg at the extremes
+       against 4 deg.
+     - high
+     - A corner study on ideal elements with the kit's corner factors runs in the package
+       step and picks the topology. If none reaches the rows, the analysis and three
+       recorded attempts start there.
+     - ``boa-phase corners`` and ``runs/corners.md``. Not built yet (pending).
+   * - R7
+     - Wires between spirals spaced one diameter apart are 75 to 250 um long, tens to
+       hundreds of pH against a 120 pH L1, and a 550 pH design would not fit 0.25 mm2.
+     - high
+     - One ``floorplan`` module serves the sizing and the layout, gives every wire's R, L
+       and C and the area, and the area is a constraint of the search.
+     - The SG13G2 sizing step. Not built yet (pending).
+   * - R8
+     - Wire inductors added to our extracted netlist split nets, so it may no longer
+       match the schematic. A top-level ``extracted`` key is unknown to the command.
+     - medium
+     - ``extracted`` sits under ``[[cell]]`` (as it does for both spiral cells now). Wire
+       inductors are tried with ``--only pex`` first; on a refusal a ``tool:`` row and our
+       own re-simulation stand in.
+     - The SG13G2 sizing step. Not built yet (pending).
+   * - R9
+     - A symbolic solve of a device-level network of 10 nodes did not finish in 90 s,
+       against about 6 ms a candidate and corner in batch ngspice.
+     - high
+     - A vectorised numpy nodal solver ranks. lcapy serves ideal half circuits once per
+       topology, and ngspice confirms every reported point.
+     - Unit tests and ``runs/throughput.md`` of the package step. Not built yet (pending).
+   * - R10
+     - Selecting the lowest phase error at the bounds lands near gain 0.75 and gain error
+       0.24, so it cannot beat a published sizing with gain 0.93, even where a
+       dominating point exists.
+     - medium
+     - The design point and the comparison point are named apart, and the comparison
+       point is searched under the reference's gain and gain error as constraints.
+     - ``runs/hand-sizing.md`` of the optimiser step. Not built yet (pending).
+   * - R11
+     - A 95 ohm rppd at w 2 um has about 35 ohm of heads and a body near 0.5 um long, so
+       its mismatch sigma is 1.5 to 2 %.
+     - medium
+     - rppd bodies are at least 2 um long, and the chosen point gets a 40-sample Monte
+       Carlo before layout.
+     - The rppd of ``rc_test`` (l 2 um) follows the rule. The Monte Carlo before layout
+       belongs to the SG13G2 sizing step (pending).
+   * - R12
+     - A 10 um sg13_lv_nmos with 1.2 V on its gate draws 0.37 nA of gate current at tt
+       and 27 C and 2.4 nA at ff and 125 C, which bounds the attenuator's on width and so
+       its on-resistance.
+     - medium
+     - The width bound is a hard constraint of the attenuator problem, taken from a kit
+       ``.op``, and the step-error trade-off is reported early.
+     - The attenuator step. Not built yet (pending).
+   * - S1
+     - Each spiral is an isolated pi model, and neither the sizing, nor Magic's
+       extraction, nor any row sees the magnetic coupling between neighbouring spirals.
+       Two 40 um spirals 100 um apart couple with k near 0.02 to 0.03, which in the
+       plan's example network moves the phase by about 0.9 deg, enough to take a block
+       signed off at 3.5 deg past 4 deg.
+     - high
+     - The block's sizing and its extraction (or the stand-in re-simulation) must carry K
+       elements from a numerical partial-inductance sum over all drawn spirals with their
+       leads. This rule is written into the spiral model's document.
+     - The SG13G2 sizing and layout steps. Not built yet (pending, ``boa:coupling``).
+   * - S2
+     - A Touchstone load can be read as a load from each pin to ground or as a
+       differential one-port. A differential export of 90 fF a pin shows 45 fF, so the
+       package would size for half the real load, and every check agrees with itself.
+     - medium
+     - A design problem with a Touchstone load must say whether its port is pin to
+       ground or differential, and the package stops when the key is missing. A test
+       holds that equivalent 90 fF and 45 fF files give the same figures.
+     - The problem files of the package step. Not built yet (pending,
+       ``boa:problem:touchstone_port``).

@@ -1,0 +1,28 @@
+# Magic extraction of a flattened layout whose spirals are cut at their midpoints.
+# Run from the project's root as: CELL=name magic -dnull -noconsole -rcfile $MAGICRC layout/pex.tcl
+# It reads build/pex/CELL/cut.gds and writes magic.spice and flat.ext beside it.
+set cell $env(CELL)
+
+# any failed step stops the script with exit code 1
+if {[catch {
+    crashbackups stop
+    drc off
+    cd build/pex/$cell
+    gds read cut.gds
+    load flat
+    select top cell
+    expand
+    extract do local
+    extract no resistance
+    extract do aliases
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice -o magic.spice
+} problem]} {
+    puts stderr "pex.tcl: $problem"
+    exit 1
+}
+quit -noprompt

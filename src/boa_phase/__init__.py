@@ -1,0 +1,1 @@
+"""Passive quadrature networks for IHP SG13G2."""

@@ -1,0 +1,356 @@
+"""Lumped pi model of the kit's spiral inductor PCell inductor2 (library SG13_dev).
+
+The element values come from the same formulas as models/sg13g2_spiral.lib: Mohan's
+current-sheet inductance plus the loop inductance of the two feed leads, Yue and Wong's
+skin-corrected series resistance and their oxide and substrate shunt branches, with the
+layer stack of the kit's typical interconnect technology file. Lengths inside the
+geometry code are in micrometres, as in the PCell; everything returned is in SI units.
+"""
+
+import argparse
+import math
+import numbers
+import os
+import pathlib
+import subprocess
+from dataclasses import dataclass
+
+import numpy as np
+
+MU0 = 4e-7 * math.pi
+EPS0 = 8.8541878128e-12
+ROOT2 = math.sqrt(2.0)
+
+# Mohan et al., current sheet, octagon
+C1, C2, C3, C4 = 1.07, 2.29, 0.0, 0.19
+
+# kit layer stack (typical interconnect technology file)
+TM2_SHEET, TM2_THICKNESS = 0.011, 3.0e-6
+TM1_SHEET, TM1_THICKNESS = 0.018, 2.0e-6
+TOPVIA2_RESISTANCE = 1.1
+# sheet resistance temperature coefficients (SG13G2 Process Specification, section 2.13)
+TM2_TC, TM1_TC = 3800e-6, 3700e-6
+NOMINAL_TEMPERATURE = 27.0
+ER_OXIDE = 4.1
+OXIDE_TM1_TM2 = 4.8e-6 - TM1_THICKNESS
+BELOW_TM2 = (
+    (4.8e-6, 4.1),    # oxTopMetal1
+    (1.34e-6, 4.1),   # ox5
+    (1.03e-6, 4.1),   # ox4
+    (1.03e-6, 4.1),   # ox3
+    (1.03e-6, 4.1),   # ox2
+    (0.92e-6, 4.1),   # ox1
+    (0.64e-6, 4.1),   # dummyOx
+    (0.04e-6, 6.5),   # nitride
+    (0.4e-6, 3.95),   # fox
+    (0.4e-6, 8.85),   # Trench
+)
+
+# substrate
+RHO_SUBSTRATE = 0.5
+ER_SILICON = 11.9
+# Assumed depth of the substrate path under the winding. Rsi scales with it and Csi
+# with its inverse, while their product (the substrate's own time constant) does not.
+SUBSTRATE_DEPTH = 50e-6
+
+SKIN_FREQUENCY = 19.5e9
+
+# PCell layout rules, in um
+MIN_WIDTH = 2.0
+MIN_SPACE = 2.1
+TURN_GRID = 0.01
+LEAD_START = -1.0
+WINDING_START = 30.0
+TOLERANCE = 1e-6
+
+
+def grid_fix(x):
+    """The PCell's GridFix on the 5 nm kit grid (rounds down)."""
+    return math.floor(x / 0.005 + 0.001) * 0.005
+
+
+def minimum_diameter(width, space, turns):
+    """inductor_minD of the kit's utility functions, in um, for width and space in um."""
+    if turns == 1:
+        return grid_fix((space + 2 * width) * (1 + ROOT2) / 2 + 2 * TURN_GRID) * 2
+    cross = grid_fix(width / ROOT2 + space / 2) + grid_fix(space * 0.4143)
+    if turns == 2:
+        return grid_fix((cross + 0.02 + width) * 2 * (1 + ROOT2) + 0.01)
+    return grid_fix((cross * 2 + 2 * space + 4 * width) * (1 + ROOT2))
+
+
+def _length(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError("%s=%r is not a length in metres" % (name, value))
+    if not math.isfinite(value):
+        raise ValueError("%s=%r is not a finite length" % (name, value))
+    return float(value)
+
+
+def check_geometry(w, s, d, nr_r):
+    """Refuse a geometry outside the PCell's range. w, s, d in metres."""
+    w, s, d = _length("w", w), _length("s", s), _length("d", d)
+    if isinstance(nr_r, bool) or not isinstance(nr_r, numbers.Integral):
+        raise ValueError("nr_r=%r is not a whole number of turns" % (nr_r,))
+    if nr_r < 1:
+        raise ValueError("nr_r=%d is below the PCell's minimum of 1 turn" % nr_r)
+    if w * 1e6 < MIN_WIDTH - TOLERANCE:
+        raise ValueError("w=%gu is below the PCell's minimum width %gu" % (w * 1e6, MIN_WIDTH))
+    if s * 1e6 < MIN_SPACE - TOLERANCE:
+        raise ValueError("s=%gu is below the PCell's minimum spacing %gu" % (s * 1e6, MIN_SPACE))
+    d_min = minimum_diameter(w * 1e6, s * 1e6, int(nr_r))
+    if d * 1e6 < d_min - TOLERANCE:
+        raise ValueError("d=%gu is below the PCell's minimum inner diameter %gu for w=%gu s=%gu nr_r=%d"
+                         % (d * 1e6, d_min, w * 1e6, s * 1e6, nr_r))
+
+
+def skin_factor(sheet, thickness, frequency=SKIN_FREQUENCY):
+    """Ratio of Yue and Wong's skin-effect resistance to the DC resistance."""
+    depth = math.sqrt(sheet * thickness / (math.pi * frequency * MU0))
+    return thickness / (depth * (1 - math.exp(-thickness / depth)))
+
+
+def skin_temperature_coefficient(sheet, thickness, coefficient, frequency=SKIN_FREQUENCY):
+    """First-order temperature coefficient of the skin-corrected resistance.
+
+    The depth grows with the square root of the resistivity, so the resistance follows
+    rho to the power 1 - (1 - g)/2 with g = x exp(-x)/(1 - exp(-x)) and x = t/depth.
+    """
+    x = thickness / math.sqrt(sheet * thickness / (math.pi * frequency * MU0))
+    g = x * math.exp(-x) / (1 - math.exp(-x))
+    return coefficient * (1 - (1 - g) / 2)
+
+
+def bar_self(length, width, thickness):
+    """Partial self-inductance of a straight rectangular bar (Grover)."""
+    return MU0 * length / (2 * math.pi) * (
+        math.log(2 * length / (width + thickness)) + 0.5 + 0.2235 * (width + thickness) / length)
+
+
+def bar_mutual(length, distance):
+    """Partial mutual inductance of two parallel bars of equal length (Grover, filaments)."""
+    ratio = length / distance
+    return MU0 * length / (2 * math.pi) * (
+        math.log(ratio + math.sqrt(1 + ratio ** 2)) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
+
+
+@dataclass
+class Spiral:
+    ls_spiral: float
+    ls_leads: float
+    rs_dc: float
+    rs: float
+    cs: float
+    cox: float
+    csi: float
+    rsi: float
+    d_out: float
+    lead_length: float
+    lead_pitch: float
+    length_tm2: float
+    length_tm1: float
+    overlaps: int
+
+    @property
+    def ls(self):
+        return self.ls_spiral + self.ls_leads
+
+
+def element_values(w, s, d, nr_r, postsim=0, temperature=NOMINAL_TEMPERATURE):
+    """Element values of the pi model for a PCell geometry (w, s, d in metres), at a temperature in C."""
+    check_geometry(w, s, d, nr_r)
+    if isinstance(temperature, bool) or not isinstance(temperature, numbers.Real) or not math.isfinite(temperature):
+        raise ValueError("temperature=%r is not a temperature in C" % (temperature,))
+    if postsim not in (0, 1):
+        raise ValueError("postsim=%r is neither 0 nor 1" % (postsim,))
+    width, space, inner, turns = w * 1e6, s * 1e6, d * 1e6, int(nr_r)
+
+    # winding: each turn's diameter grows by 2 (s + w + 10 nm)
+    outer = inner + 2 * turns * width + 2 * (turns - 1) * (space + TURN_GRID)
+    average = (outer + inner) / 2
+    fill = (outer - inner) / (outer + inner)
+    ls_spiral = MU0 * turns ** 2 * average * 1e-6 * C1 / 2 * (
+        math.log(C2 / fill) + C3 * fill + C4 * fill ** 2)
+
+    # feed leads, from the pin edge to the centre line of the turn they join
+    x_via = grid_fix(width / ROOT2 + space / 2) + grid_fix(space * 0.4143) + 2 * TURN_GRID
+    x_lead = (width + space) / 2 if turns <= 2 else x_via + 1.5 * width + space
+    pitch = 2 * x_lead
+    lead = WINDING_START - LEAD_START + (turns - 1) * (width + space) + width / 2
+    lead_thickness = TM2_THICKNESS if turns == 1 else TM1_THICKNESS
+    ls_leads = 2 * (bar_self(lead * 1e-6, width * 1e-6, lead_thickness) - bar_mutual(lead * 1e-6, pitch * 1e-6))
+
+    # Path lengths per metal. At each crossover one ring top, between the via centres,
+    # moves to TopMetal1 and both pieces gain the diagonal jog of one pitch.
+    rings = 8 * (ROOT2 - 1) * turns * (inner + width + (turns - 1) * (space + width + TURN_GRID))
+    diagonal = (ROOT2 - 1) * (width + space)
+    crossover = 2 * x_via + width + diagonal
+    length_tm1 = (turns - 1) * crossover + (0 if turns == 1 else 2 * lead)
+    length_tm2 = rings - pitch - (turns - 1) * (2 * x_via + width - diagonal) + (2 * lead if turns == 1 else 0)
+    vias = math.floor((width + 0.06) / 1.96)
+    r_vias = 0.0 if turns == 1 else 2 * turns * TOPVIA2_RESISTANCE / vias ** 2
+
+    r_tm2 = TM2_SHEET * length_tm2 / width
+    r_tm1 = TM1_SHEET * length_tm1 / width
+    rs_dc = r_tm2 + r_tm1 + r_vias
+    ac_tm2 = r_tm2 * skin_factor(TM2_SHEET, TM2_THICKNESS)
+    ac_tm1 = r_tm1 * skin_factor(TM1_SHEET, TM1_THICKNESS) + r_vias
+    coefficient = (ac_tm2 * skin_temperature_coefficient(TM2_SHEET, TM2_THICKNESS, TM2_TC)
+                   + ac_tm1 * skin_temperature_coefficient(TM1_SHEET, TM1_THICKNESS, TM1_TC)) / (ac_tm2 + ac_tm1)
+    rs = (ac_tm2 + ac_tm1) * (1 + coefficient * (temperature - NOMINAL_TEMPERATURE))
+
+    # shunt elements of Yue and Wong
+    overlaps = 3 * (turns - 1)
+    area = (length_tm2 + length_tm1) * width * 1e-12
+    cs = overlaps * (width * 1e-6) ** 2 * EPS0 * ER_OXIDE / OXIDE_TM1_TM2
+    cox = area / 2 * EPS0 / sum(t / er for t, er in BELOW_TM2)
+    csi = area / 2 * EPS0 * ER_SILICON / SUBSTRATE_DEPTH
+    rsi = 2 * RHO_SUBSTRATE * SUBSTRATE_DEPTH / area
+    if postsim:
+        cs = cox = csi = 0.0
+        rsi = math.inf
+
+    return Spiral(ls_spiral, ls_leads, rs_dc, rs, cs, cox, csi, rsi, outer * 1e-6, lead * 1e-6,
+                  pitch * 1e-6, length_tm2 * 1e-6, length_tm1 * 1e-6, overlaps)
+
+
+def series_impedance(spiral, frequency):
+    return spiral.rs + 2j * math.pi * frequency * spiral.ls
+
+
+def y_parameters(spiral, frequency):
+    """Two-port admittance matrix between LA and LB, with sub at ground."""
+    omega = 2 * math.pi * frequency
+    series = 1 / series_impedance(spiral, frequency) + 1j * omega * spiral.cs
+    if spiral.cox == 0:
+        shunt = 0j
+    else:
+        substrate = 1 / spiral.rsi + 1j * omega * spiral.csi
+        shunt = 1 / (1 / (1j * omega * spiral.cox) + 1 / substrate)
+    return np.array([[series + shunt, -series], [-series, series + shunt]])
+
+
+def input_impedance(spiral, frequency):
+    """Impedance into LA with LB and sub at ground."""
+    return 1 / y_parameters(spiral, frequency)[0, 0]
+
+
+# report
+
+CELLS = (
+    ("PCell default", 2e-6, 2.1e-6, 15.48e-6, 1),
+    ("spiral_150p", 8e-6, 2.1e-6, 66e-6, 1),
+    ("spiral_500p", 6e-6, 2.1e-6, 60e-6, 2),
+)
+
+PCELL_SCRIPT = '''import pya
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+if pya.Library.library_by_name("SG13_dev") is None:
+    raise SystemExit("SG13_dev is not loaded")
+for entry in cells.split(";"):
+    name, w, s, d, turns = entry.split(",")
+    cell = layout.create_cell("inductor2", "SG13_dev", {"w": w, "s": s, "d": d, "nr_r": int(turns)})
+    if cell is None:
+        raise SystemExit("inductor2 was not created")
+    values = cell.pcell_parameters_by_name()
+    print("pcell|%s|%s|%s" % (name, values["lEstim"], values["rEstim"]))
+'''
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def parse_engineering(text, unit):
+    text = text.strip()
+    if unit and text.endswith(unit):
+        text = text[:-len(unit)]
+    scale = SUFFIXES.get(text[-1:], None)
+    return float(text[:-1]) * scale if scale else float(text)
+
+
+def pcell_estimates(folder):
+    """lEstim and rEstim of inductor2 for every row of CELLS, read from KLayout."""
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "pcell_estimates.py"
+    script.write_text(PCELL_SCRIPT)
+    cells = ";".join("%s,%gu,%gu,%gu,%d" % (name, w * 1e6, s * 1e6, d * 1e6, n) for name, w, s, d, n in CELLS)
+    environment = dict(os.environ)
+    environment["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+    result = subprocess.run(["klayout", "-zz", "-rd", "cells=" + cells, "-r", str(script)],
+                            capture_output=True, text=True, env=environment, timeout=300)
+    (folder / "klayout.log").write_text(result.stdout + result.stderr)
+    estimates = {}
+    for line in result.stdout.splitlines():
+        if line.startswith("pcell|"):
+            _, name, inductance, resistance = line.split("|")
+            estimates[name] = (parse_engineering(inductance, "H"), parse_engineering(resistance, "Ohm"))
+    if result.returncode != 0 or set(estimates) != {row[0] for row in CELLS}:
+        raise SystemExit("KLayout did not report lEstim and rEstim for every cell (see %s)" % (folder / "klayout.log"))
+    version = subprocess.run(["klayout", "-v"], capture_output=True, text=True).stdout.strip()
+    return estimates, version
+
+
+def report(estimates, klayout_version):
+    lines = [
+        "# Spiral inductor estimate",
+        "",
+        "Generated by `PYTHONPATH=src .venv/bin/python -m boa_phase.inductor` from the repository root.",
+        "It evaluates our pi model (src/boa_phase/inductor.py, the same formulas as models/sg13g2_spiral.lib)",
+        "and creates the kit's inductor2 PCell in %s for each row to read its lEstim and rEstim." % klayout_version,
+        "No simulation and no EM solve were run for this table.",
+        "",
+        "## Our model",
+        "",
+        "| Cell | w | s | d | nr_r | Ls spiral (pH) | Ls leads (pH) | Ls (pH) | Rs DC (mOhm) | Rs 19.5 GHz (mOhm) | Cs (fF) | Cox (fF) | Csi (fF) | Rsi (kOhm) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    rows = []
+    for name, w, s, d, turns in CELLS:
+        spiral = element_values(w, s, d, turns)
+        rows.append((name, spiral))
+        lines.append("| %s | %gu | %gu | %gu | %d | %.1f | %.1f | %.1f | %.0f | %.0f | %.2f | %.2f | %.2f | %.1f |" % (
+            name, w * 1e6, s * 1e6, d * 1e6, turns, spiral.ls_spiral * 1e12, spiral.ls_leads * 1e12,
+            spiral.ls * 1e12, spiral.rs_dc * 1e3, spiral.rs * 1e3, spiral.cs * 1e15, spiral.cox * 1e15,
+            spiral.csi * 1e15, spiral.rsi * 1e-3))
+    lines += [
+        "",
+        "Cox, Csi and Rsi are the values at each end of the pi. Rs at 19.5 GHz is the value the SPICE model uses at every frequency.",
+        "",
+        "## Against the PCell's lEstim and rEstim",
+        "",
+        "| Cell | lEstim (pH) | Ls (pH) | Ls / lEstim - 1 | Ls spiral / lEstim - 1 | rEstim (mOhm) | Rs DC (mOhm) | Rs DC / rEstim - 1 |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for name, spiral in rows:
+        inductance, resistance = estimates[name]
+        lines.append("| %s | %.3f | %.1f | %+.1f %% | %+.1f %% | %.1f | %.0f | %+.1f %% |" % (
+            name, inductance * 1e12, spiral.ls * 1e12, 100 * (spiral.ls / inductance - 1),
+            100 * (spiral.ls_spiral / inductance - 1), resistance * 1e3, spiral.rs_dc * 1e3,
+            100 * (spiral.rs_dc / resistance - 1)))
+    fixed = len({estimates[name] for name, *_ in CELLS}) == 1
+    lines += [
+        "",
+        ("KLayout returned the same lEstim and rEstim for all three geometries, so in this kit version they are fixed "
+         "defaults of the PCell and not an estimate per geometry." if fixed else
+         "KLayout returned different lEstim or rEstim for the three geometries, so the PCell in this kit does compute them per geometry."),
+        "Only the default row (w 2u, s 2.1u, d 15.48u, one turn) compares two calculations for the same layout. "
+        "Even there the difference is for information and is never a pass mark, because we do not know how the PCell's "
+        "numbers were obtained or whether they include the feed leads.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Table of our spiral model against the PCell's estimates.")
+    parser.add_argument("--output", default="runs/spiral-estimate.md")
+    parser.add_argument("--build", default="build/spiral-estimate")
+    arguments = parser.parse_args()
+    estimates, version = pcell_estimates(pathlib.Path(arguments.build))
+    text = report(estimates, version)
+    pathlib.Path(arguments.output).write_text(text)
+    print(text)
+
+
+if __name__ == "__main__":
+    main()

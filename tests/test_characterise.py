@@ -1,0 +1,89 @@
+import math
+
+import pytest
+
+from boa_phase import characterise, spice
+
+MU0 = 4e-7 * math.pi
+OMEGA = 2 * math.pi * 19.5e9
+
+
+def hand_spiral_150p():
+    """L, R and Q of spiral_150p (w 8 um, s 2.1 um, d 66 um, 1 turn), worked by hand."""
+    # Mohan, octagon: d_out = 66 + 2*8 = 82 um, d_avg = 74 um, fill = 16/148
+    fill = 16 / 148
+    spiral = MU0 * 74e-6 * 1.07 / 2 * (math.log(2.29 / fill) + 0.19 * fill ** 2)
+    # two leads 35 um long, 8 um by 3 um, 10.1 um apart, opposite currents
+    own = 2e-7 * 35e-6 * (math.log(70 / 11) + 0.5 + 0.2235 * 11 / 35)
+    ratio = 35 / 10.1
+    mutual = 2e-7 * 35e-6 * (math.log(ratio + math.sqrt(1 + ratio ** 2)) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
+    inductance = spiral + 2 * (own - mutual)
+    # TopMetal2 path: ring of 8 tan(22.5 deg) 74 um, less the 10.1 um gap, plus both leads
+    squares = (8 * math.tan(math.pi / 8) * 74 - 10.1 + 70) / 8
+    depth = math.sqrt(0.011 * 3e-6 / (math.pi * 19.5e9 * MU0))
+    resistance = 0.011 * squares * (3e-6 / depth) / (1 - math.exp(-3e-6 / depth))
+    return inductance, resistance, OMEGA * inductance / resistance
+
+
+def hand_rc_test():
+    """rppd w 6 um l 2 um (260 ohm/sq body, 35 ohm um heads each), cap_cmim 10 um by 10 um."""
+    resistance = 260 * 2 / (6 + 0.006) + 2 * 35 / 6
+    capacitance = 1.5e-15 * 10 * 10 + 0.04e-15 * 2 * (10 + 10)
+    return resistance, capacitance
+
+
+@pytest.fixture(scope="module", params=["schematic", "extracted"])
+def figures(request, tmp_path_factory):
+    return characterise.measure(request.param, tmp_path_factory.mktemp(request.param))
+
+
+def test_spiral_inductance_matches_the_formula(figures):
+    inductance, _, _ = hand_spiral_150p()
+    assert figures["spiral_150p_l_ph"] == pytest.approx(inductance * 1e12, rel=0.02)
+
+
+def test_spiral_resistance_and_q(figures):
+    _, resistance, quality = hand_spiral_150p()
+    assert figures["spiral_150p_r_ohm"] == pytest.approx(resistance, rel=0.05)
+    # the substrate costs a little Q, so the bench may read lower, never higher
+    assert quality * 0.95 < figures["spiral_150p_q"] <= quality * 1.001
+
+
+def test_rppd_and_cap_cmim(figures):
+    resistance, capacitance = hand_rc_test()
+    assert figures["rppd_r_ohm"] == pytest.approx(resistance, rel=0.02)
+    assert figures["cmim_c_ff"] == pytest.approx(capacitance * 1e15, rel=0.02)
+
+
+def test_the_larger_spiral_reads_larger(figures):
+    assert figures["spiral_500p_l_ph"] > 2.5 * figures["spiral_150p_l_ph"]
+    assert figures["spiral_500p_r_ohm"] > figures["spiral_150p_r_ohm"]
+
+
+def test_a_missing_netlist_fails(monkeypatch, tmp_path):
+    views = {"schematic": dict(characterise.VIEWS["schematic"], rc_test=tmp_path / "none.spice")}
+    monkeypatch.setattr(characterise, "VIEWS", views)
+    with pytest.raises(spice.SpiceError, match="none.spice"):
+        characterise.measure("schematic", tmp_path / "run")
+
+
+def test_a_failing_deck_raises(tmp_path):
+    deck = "broken\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match=str(tmp_path / "run")):
+        spice.run(deck, tmp_path / "run")
+
+
+@pytest.mark.parametrize("output, message", [
+    ("", "printed 0 times"),
+    ("l = 1\nl = 2\n", "printed 2 times"),
+    ("l = abc\n", "not a number"),
+    ("l = nan\n", "not finite"),
+    ("l = inf\n", "not finite"),
+])
+def test_bad_prints_fail(output, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.printed(output, ["l"])
+
+
+def test_prints_are_read():
+    assert spice.printed("x\nl = 1.5e-10\nq = 3\n", ["l", "q"]) == {"l": 1.5e-10, "q": 3.0}

@@ -1,0 +1,44 @@
+# boa-phase
+
+boa-phase sizes passive quadrature networks against the load of the next stage, and
+proves them on SG13G2 layouts. The Python package `boa_phase` will take a topology, a
+band and a load, write the network as SPICE and xschem, and search its element values
+with batches of ngspice runs. Our own blocks are the 17 to 22 GHz RCL quadrature
+all-pass network `qaf` and the attenuator step `att_step`, for a phased-array receiver.
+
+What exists today is the first step of the build: the central cells that every network
+is drawn from, each with a schematic, a layout, an extracted netlist and a
+characterisation at 19.5 GHz.
+
+| cell | holds | schematic | layout |
+|---|---|---|---|
+| `spiral_150p` | one kit inductor2 spiral, 1 turn, w 8 um, d 66 um | `xschem/spiral_150p.sch` | kit KLayout PCell, placed by `layout/spiral.tcl` |
+| `spiral_500p` | one kit inductor2 spiral, 2 turns, w 6 um, d 60 um | `xschem/spiral_500p.sch` | kit KLayout PCell, placed by `layout/spiral.tcl` |
+| `rc_test` | one rppd (w 6 um, l 2 um) and one cap_cmim (10 um by 10 um) | `xschem/rc_test.sch` | Magic's device generators, `layout/rc_test.tcl` |
+
+The kit ships no model for its spiral, so `models/sg13g2_spiral.lib` is our own lumped
+model of it (see `doc/spiral-model.md`), and `xschem/spiral.sym` is our own symbol for it.
+
+## Tools
+
+The project needs these tools on the machine: ngspice, Magic, netgen, KLayout (with its
+Python module), xschem, GNU make, Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the machine's sign-off command. `signoff` is the project's sign-off: a block
+is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`.
+`SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a
+sign-off.
+
+## Set-up and use
+
+On a fresh machine, from the project's root:
+
+    make run     # builds the cells and prints their characterisation table
+    make test    # rebuilds everything, runs the tests and the sign-off, prints the open list
+
+`.ci/run` installs the Debian and Python packages first (a virtual environment in
+`.venv`) and then calls `make test`.
+
+## Open items
+
+`signoff/pending` lists every figure, cell, view and fault of the plan that is not met
+or not built yet, each with its reason. No release is cut while it holds a row.

@@ -25,7 +25,7 @@ run: pex
 
 test: netlists layout pex unit signoff pending
 
-# the locked specification, copied by hand from the shared lock; CI compares it
+# the locked specification from the shared lock, run outside CI; the lock check compares it
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 

@@ -9,7 +9,7 @@ OMEGA = 2 * math.pi * 19.5e9
 
 
 def hand_spiral_150p():
-    """L, R and Q of spiral_150p (w 8 um, s 2.1 um, d 66 um, 1 turn), worked by hand."""
+    """L, R and Q of spiral_150p (w 8 um, s 2.1 um, d 66 um, 1 turn), as arithmetic written out here."""
     # Mohan, octagon: d_out = 66 + 2*8 = 82 um, d_avg = 74 um, fill = 16/148
     fill = 16 / 148
     spiral = MU0 * 74e-6 * 1.07 / 2 * (math.log(2.29 / fill) + 0.19 * fill ** 2)

@@ -117,6 +117,6 @@ Python raises a ValueError that names the parameter. In ngspice each limit has a
 
 ## Checks
 
-The tests in tests/test_inductor.py compare the Mohan term and the whole Ls with arithmetic written out in the test, check a hand value of the DC resistance and of Cox, test every range limit just past it and exactly at it, and refuse garbled input. They run ngspice 45 in batch on the model for four geometries at three frequencies and require the input impedance to equal the Python value, including Ls read back at 10 MHz within 0.1 %. They check the temperature coefficient of Rs by hand and against ngspice at -40 C and 125 C. They also require that postsim=1 removes every current to `sub`, that a deck outside the range or a broken deck raises, and that the limits pass.
+The tests in tests/test_inductor.py compare the Mohan term and the whole Ls with arithmetic written out in the test, check a hand value of the DC resistance and of Cox, test every range limit just past it and exactly at it, and refuse garbled input. They run ngspice 45 in batch on the model for four geometries at three frequencies and require the input impedance to equal the Python value, including Ls read back at 10 MHz within 0.1 %. They check the temperature coefficient of Rs against arithmetic written out in the test and against ngspice at -40 C and 125 C. They also require that postsim=1 removes every current to `sub`, that a deck outside the range or a broken deck raises, and that the limits pass.
 
 We did not compare the model with an EM simulation or a measurement. The sign-off command runs the model only through the cells' extracted netlists, which no row of the specification simulates yet.

@@ -16,7 +16,7 @@ CELLS := $(SPIRALS) rc_test
 GEOMETRY_spiral_150p := -rd w=8u -rd s=2.1u -rd d=66u -rd nr=1
 GEOMETRY_spiral_500p := -rd w=6u -rd s=2.1u -rd d=60u -rd nr=2
 
-.PHONY: run test lock netlists layout pex char signoff unit pending clean
+.PHONY: run test lock netlists layout pex char study signoff unit pending clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -69,6 +69,12 @@ build/extracted/rc_test.spice: build/gds/rc_test.gds netlist/rc_test.spice
 
 char: pex
 	$(PYTHON) -m boa_phase.characterise --out runs/characterisation.md
+
+# the studies on ideal elements, outside CI
+study:
+	.venv/bin/boa-phase variants
+	.venv/bin/boa-phase corners --evaluations 20000
+	$(PYTHON) -m boa_phase.throughput
 
 unit:
 	$(PYTHON) -m pytest -q tests

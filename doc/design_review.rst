@@ -60,7 +60,8 @@ a later part stays on ``signoff/pending`` until that part lands.
      - The locked specification holds every res and cap pairing at -40 C and 125 C (nine
        corners). Corner values come from the kit's models at temperature.
      - The locked limits (checked by the command's lock check on every run), and the
-       corner study of the package step (pending).
+       corner study, whose factors come from the kit's models at temperature
+       (``runs/corners.md``).
    * - R5
      - The Monte Carlo row ran at the typical corner only. With 1 % rppd sigma, a design
        at 3.9 deg at rc_high reads about 5.2 deg as mean plus 3 sigma there.
@@ -76,7 +77,13 @@ a later part stays on ``signoff/pending`` until that part lands.
      - A corner study on ideal elements with the kit's corner factors runs in the package
        step and picks the topology. If none reaches the rows, the analysis and three
        recorded attempts start there.
-     - ``boa-phase corners`` and ``runs/corners.md``. Not built yet (pending).
+     - ``boa-phase corners`` and ``runs/corners.md``: the corner factors are measured on
+       the kit's rppd and cap_cmim models at each of the nine corners, and every topology
+       is re-centred by a counted search. On ideal elements the asymmetric network (B) and
+       the hybrid (D) meet 4 deg, 0.25 and 0.7 at every corner once re-centred, and the
+       study picks B. The margin left for devices, wires, mismatch and coupling is small
+       (see that report). ``tests/test_study.py`` and ``tests/test_devices.py`` cover the
+       scaling, the search and the factors.
    * - R7
      - Wires between spirals spaced one diameter apart are 75 to 250 um long, tens to
        hundreds of pH against a 120 pH L1, and a 550 pH design would not fit 0.25 mm2.
@@ -98,7 +105,10 @@ a later part stays on ``signoff/pending`` until that part lands.
      - high
      - A vectorised numpy nodal solver ranks. lcapy serves ideal half circuits once per
        topology, and ngspice confirms every reported point.
-     - Unit tests and ``runs/throughput.md`` of the package step. Not built yet (pending).
+     - ``boa_phase.mna`` ranks and ``boa_phase.reference`` builds each topology's half
+       circuit once in lcapy (0.6 to 1.6 s a topology). ``tests/test_mna_ngspice.py``
+       holds mna against batch ngspice to 0.05 deg and 0.1 %, and ``runs/throughput.md``
+       records the rates of single runs, batch ngspice and mna in one run.
    * - R10
      - Selecting the lowest phase error at the bounds lands near gain 0.75 and gain error
        0.24, so it cannot beat a published sizing with gain 0.93, even where a
@@ -142,5 +152,7 @@ a later part stays on ``signoff/pending`` until that part lands.
      - A design problem with a Touchstone load must say whether its port is pin to
        ground or differential, and the package stops when the key is missing. A test
        holds that equivalent 90 fF and 45 fF files give the same figures.
-     - The problem files of the package step. Not built yet (pending,
-       ``boa:problem:touchstone_port``).
+     - ``boa_phase.problem``: a Touchstone load needs ``port = "pin"`` or
+       ``"differential"`` and stops without it, and ``tests/test_problem.py`` holds that
+       90 fF pin files and 45 fF differential files give the same pin admittance. Only
+       the mna solver takes such a load yet (pending, ``boa:touchstone_decks``).

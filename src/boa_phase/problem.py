@@ -1,0 +1,355 @@
+"""Design problems: which topology to size, on which elements, over which band and against which load.
+
+A problem is a small TOML file, and load() turns it into a Problem or stops with a
+ProblemError that names the file and the key. The load of the next stage is given per
+output pin, either as a capacitance to ground or as a one-port Touchstone file, which is
+read here and interpolated onto the band. The form is:
+
+    topology = "hybrid"            # a name in boa_phase.topology.TOPOLOGIES
+    elements = "ideal"             # "ideal" or "sg13g2"
+    kit = "ihp-sg13g2"             # required with elements = "sg13g2", must lie under $PDK_ROOT
+
+    [band]                         # required, and the grid must hold 19.5 GHz
+    start = 17e9                   # Hz
+    stop = 22e9                    # Hz
+    points = 101
+
+    [load]                         # required, exactly one of capacitance and touchstone
+    capacitance = 90e-15           # F from each output pin to ground
+    # touchstone = "load.s1p"      # a one-port of the next stage's input, relative to this file
+    # port = "pin"                 # with touchstone only: "pin" or "differential"
+
+    [bounds]                       # optional, each [low, high] inside the topology's own bounds
+    R = [20, 200]
+
+    [objective]                    # optional
+    evaluations = 2000             # default 2000
+    seed = 1                       # default 1
+
+A "pin" file is the load of one output pin to ground, so the pin admittance is the port's.
+A "differential" file sits across a pair, which for our purely differential drive is two
+pin loads in series, so each pin sees twice the port admittance (45 fF across a pair is
+90 fF a pin). Bounds not given are the topology's own.
+"""
+import math
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import figures, topology
+from .spice import KIT
+
+ELEMENTS = ("ideal", "sg13g2")
+PORTS = ("pin", "differential")
+EVALUATIONS = 2000
+SEED = 1
+
+KEYS = {"topology", "elements", "kit", "band", "load", "bounds", "objective"}
+BAND_KEYS = ("start", "stop", "points")
+LOAD_KEYS = {"capacitance", "touchstone", "port"}
+OBJECTIVE_KEYS = {"evaluations", "seed"}
+
+# Touchstone
+UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
+FORMATS = ("ri", "ma", "db")
+PARAMETERS = ("s", "y", "z", "g", "h")
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+
+# a file that ends a rounding error short of the band still covers it
+COVER_TOLERANCE = 1e-9
+
+
+class ProblemError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Problem:
+    path: str
+    topology: topology.Topology
+    elements: str
+    kit: str | None
+    freqs: np.ndarray
+    capacitance: float | None
+    admittance: np.ndarray | None
+    bounds: dict
+    evaluations: int
+    seed: int
+    touchstone: str | None = None
+    port: str | None = None
+
+    def pin_admittance(self):
+        """The load of each output pin to ground (S), one complex value per frequency."""
+        if self.admittance is not None:
+            return self.admittance
+        return 2j * np.pi * self.freqs * self.capacitance
+
+
+def load(path):
+    name = str(path)
+
+    def fail(text):
+        raise ProblemError("%s: %s" % (name, text))
+
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+    except OSError as error:
+        fail("cannot read the file (%s)" % (error.strerror or error))
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        fail("not TOML: %s" % error)
+
+    _known(data, KEYS, "", fail)
+
+    # topology and elements
+    design_name = _text(data, "topology", fail)
+    if design_name not in topology.TOPOLOGIES:
+        fail("topology %r is not one of %s" % (design_name, ", ".join(topology.TOPOLOGIES)))
+    design = topology.TOPOLOGIES[design_name]
+    elements = _text(data, "elements", fail)
+    if elements not in ELEMENTS:
+        fail("elements %r is not one of %s" % (elements, ", ".join(ELEMENTS)))
+    kit = _kit(data, elements, fail)
+
+    # band
+    band = _table(data, "band", fail, required=True)
+    _known(band, set(BAND_KEYS), "band.", fail)
+    start = _positive(band, "start", "band.", fail)
+    stop = _positive(band, "stop", "band.", fail)
+    points = _whole(band, "points", "band.", fail)
+    if start >= stop:
+        fail("band.start %g is %s band.stop %g" % (start, "above" if start > stop else "equal to", stop))
+    try:
+        freqs = figures.frequencies(start, stop, points)
+    except ValueError as error:
+        fail("band.points %d: %s" % (points, error))
+
+    # load
+    table = _table(data, "load", fail, required=True)
+    _known(table, LOAD_KEYS, "load.", fail)
+    capacitance = admittance = touchstone = port = None
+    if ("capacitance" in table) == ("touchstone" in table):
+        fail("load.capacitance and load.touchstone: a load takes exactly one of them, and %s given"
+             % ("both are" if "capacitance" in table else "neither is"))
+    if "capacitance" in table:
+        if "port" in table:
+            fail("load.port belongs to a touchstone load, not to load.capacitance")
+        capacitance = _positive(table, "capacitance", "load.", fail)
+    else:
+        touchstone = _text(table, "touchstone", fail, "load.")
+        if "port" not in table:
+            fail("load.port is missing; a touchstone load needs port = \"pin\" or \"differential\"")
+        port = _text(table, "port", fail, "load.")
+        if port not in PORTS:
+            fail("load.port %r is not one of %s" % (port, ", ".join(PORTS)))
+        admittance = _touchstone_load(Path(path).parent / touchstone, port, freqs, fail)
+
+    bounds = _bounds(data, design, fail)
+
+    # objective
+    objective = _table(data, "objective", fail)
+    _known(objective, OBJECTIVE_KEYS, "objective.", fail)
+    evaluations = _whole(objective, "evaluations", "objective.", fail, EVALUATIONS)
+    if evaluations < 1:
+        fail("objective.evaluations %d is not a positive count" % evaluations)
+    seed = _whole(objective, "seed", "objective.", fail, SEED)
+    if seed < 0:
+        fail("objective.seed %d is negative" % seed)
+
+    return Problem(name, design, elements, kit, freqs, capacitance, admittance, bounds,
+                   evaluations, seed, touchstone, port)
+
+
+def _kit(data, elements, fail):
+    if "kit" not in data:
+        if elements == "sg13g2":
+            fail("kit is missing; elements = \"sg13g2\" needs kit = \"%s\"" % KIT)
+        return None
+    kit = _text(data, "kit", fail)
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        fail("kit %s: PDK_ROOT is not set" % kit)
+    if not kit or not (Path(root) / kit).is_dir():
+        fail("kit %s is not on this machine (no folder of that name under $PDK_ROOT %s)" % (kit, root))
+    if kit != KIT:
+        fail("kit %s: the project uses %s only" % (kit, KIT))
+    return kit
+
+
+def _bounds(data, design, fail):
+    bounds = dict(design.bounds)
+    table = _table(data, "bounds", fail)
+    for value_name, pair in table.items():
+        key = "bounds." + value_name
+        if value_name not in design.values:
+            fail("%s names no value of %s, whose values are %s" % (key, design.name, ", ".join(design.values)))
+        if not isinstance(pair, list) or len(pair) != 2 or not all(_is_number(v) for v in pair):
+            fail("%s %r is not [low, high]" % (key, pair))
+        low, high = float(pair[0]), float(pair[1])
+        if not low < high:
+            fail("%s [%g, %g]: low is not below high" % (key, low, high))
+        floor, ceiling = design.bounds[value_name]
+        if low < floor or high > ceiling:
+            fail("%s [%g, %g] is outside %s's bounds [%g, %g]" % (key, low, high, design.name, floor, ceiling))
+        bounds[value_name] = (low, high)
+    return bounds
+
+
+def _touchstone_load(file, port, freqs, fail):
+    try:
+        file_freqs, s11, reference = read_touchstone(file)
+    except ProblemError as error:
+        fail("load.touchstone: %s" % error)
+    low, high = file_freqs[0], file_freqs[-1]
+    if freqs[0] < low * (1 - COVER_TOLERANCE) or freqs[-1] > high * (1 + COVER_TOLERANCE):
+        fail("load.touchstone: %s covers %g to %g Hz, not the band %g to %g Hz"
+             % (file, low, high, freqs[0], freqs[-1]))
+    port_admittance = (1 - s11) / (1 + s11) / reference
+    admittance = np.interp(freqs, file_freqs, port_admittance.real) + 1j * np.interp(freqs, file_freqs, port_admittance.imag)
+    return 2 * admittance if port == "differential" else admittance
+
+
+def read_touchstone(path):
+    """The frequencies (Hz), S11 and reference resistance (ohm) of a one-port Touchstone file."""
+    name = str(path)
+    suffix = Path(path).suffix.lower()
+    ports = re.fullmatch(r"\.s(\d+)p", suffix)
+    if ports and ports.group(1) != "1":
+        raise ProblemError("%s: a %s-port file, and only one-port (.s1p) files are read" % (name, ports.group(1)))
+    if not ports:
+        raise ProblemError("%s: not a one-port Touchstone file (.s1p)" % name)
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ProblemError("%s: cannot read the file (%s)" % (name, getattr(error, "strerror", None) or error))
+
+    unit, form, reference = UNITS["ghz"], "ma", 50.0
+    option_line = None
+    lines, rows = [], []
+    for number, line in enumerate(text.splitlines(), start=1):
+        where = "%s line %d" % (name, number)
+        line = line.split("!", 1)[0].strip()
+        if not line:
+            continue
+        if line.startswith("#"):
+            if option_line is not None:
+                raise ProblemError("%s: a second option line (the first is line %d)" % (where, option_line))
+            if rows:
+                raise ProblemError("%s: the option line comes after the data" % where)
+            option_line = number
+            unit, form, reference = _options(line[1:].split(), where)
+            continue
+        if line.startswith("["):
+            raise ProblemError("%s: Touchstone 2 keywords are not read" % where)
+        words = line.split()
+        for word in words:
+            if not NUMBER.match(word):
+                raise ProblemError("%s: %r is not a number" % (where, word))
+        if len(words) == 9:
+            raise ProblemError("%s: two-port data, and only one-port files are read" % where)
+        if len(words) != 3:
+            raise ProblemError("%s: %d numbers where a one-port line holds 3 (frequency and S11)" % (where, len(words)))
+        values = [float(word) for word in words]
+        if not all(math.isfinite(value) for value in values):
+            raise ProblemError("%s: a number out of range" % where)
+        if rows and values[0] <= rows[-1][0]:
+            raise ProblemError("%s: frequency %s does not rise above line %d" % (where, words[0], lines[-1]))
+        if values[0] < 0:
+            raise ProblemError("%s: negative frequency %s" % (where, words[0]))
+        if form == "ma" and values[1] < 0:
+            raise ProblemError("%s: negative magnitude %s" % (where, words[1]))
+        lines.append(number)
+        rows.append(values)
+    if not rows:
+        raise ProblemError("%s: no data" % name)
+
+    data = np.array(rows)
+    first, second = data[:, 1], data[:, 2]
+    if form == "ri":
+        s11 = first + 1j * second
+    elif form == "ma":
+        s11 = first * np.exp(1j * np.radians(second))
+    else:
+        s11 = 10 ** (first / 20) * np.exp(1j * np.radians(second))
+    shorted = np.flatnonzero(np.abs(1 + s11) < 1e-12)
+    if shorted.size:
+        raise ProblemError("%s line %d: S11 = -1 is a short, with no finite admittance" % (name, lines[shorted[0]]))
+    return data[:, 0] * unit, s11, reference
+
+
+def _options(words, where):
+    unit, form, reference = UNITS["ghz"], "ma", 50.0
+    index = 0
+    while index < len(words):
+        word = words[index].lower()
+        if word in UNITS:
+            unit = UNITS[word]
+        elif word in FORMATS:
+            form = word
+        elif word == "s":
+            pass
+        elif word in PARAMETERS:
+            raise ProblemError("%s: %s parameters; only S parameters are read" % (where, word.upper()))
+        elif word == "r":
+            index += 1
+            if index == len(words) or not NUMBER.match(words[index]) or not float(words[index]) > 0:
+                raise ProblemError("%s: R takes a positive reference resistance" % where)
+            reference = float(words[index])
+        else:
+            raise ProblemError("%s: %r is not an option word" % (where, words[index]))
+        index += 1
+    return unit, form, reference
+
+
+def _known(table, keys, prefix, fail):
+    for key in table:
+        if key not in keys:
+            fail("unknown key %s%s" % (prefix, key))
+
+
+def _table(data, key, fail, required=False):
+    if key not in data:
+        if required:
+            fail("[%s] is missing" % key)
+        return {}
+    if not isinstance(data[key], dict):
+        fail("%s is not a table" % key)
+    return data[key]
+
+
+def _text(table, key, fail, prefix=""):
+    if key not in table:
+        fail("%s%s is missing" % (prefix, key))
+    if not isinstance(table[key], str):
+        fail("%s%s %r is not a string" % (prefix, key, table[key]))
+    return table[key]
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _positive(table, key, prefix, fail):
+    if key not in table:
+        fail("%s%s is missing" % (prefix, key))
+    value = table[key]
+    if not _is_number(value):
+        fail("%s%s %r is not a number" % (prefix, key, value))
+    if value <= 0:
+        fail("%s%s %g is not positive" % (prefix, key, value))
+    return float(value)
+
+
+def _whole(table, key, prefix, fail, default=None):
+    if key not in table:
+        if default is None:
+            fail("%s%s is missing" % (prefix, key))
+        return default
+    value = table[key]
+    if not isinstance(value, int) or isinstance(value, bool):
+        fail("%s%s %r is not a whole number" % (prefix, key, value))
+    return value

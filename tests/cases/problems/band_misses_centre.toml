@@ -1,0 +1,11 @@
+# refused: 100 points miss 19.5 GHz
+topology = "hybrid"
+elements = "ideal"
+
+[band]
+start = 17e9
+stop = 22e9
+points = 100
+
+[load]
+capacitance = 90e-15

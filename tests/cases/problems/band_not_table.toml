@@ -1,0 +1,7 @@
+# refused: band is not a table
+topology = "hybrid"
+elements = "ideal"
+band = 20e9
+
+[load]
+capacitance = 90e-15

@@ -1,0 +1,14 @@
+# refused: hybrid has no value Rs
+topology = "hybrid"
+elements = "ideal"
+
+[band]
+start = 17e9
+stop = 22e9
+points = 101
+
+[load]
+capacitance = 90e-15
+
+[bounds]
+Rs = [1, 100]

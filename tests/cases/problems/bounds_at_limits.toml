@@ -1,0 +1,15 @@
+# bounds exactly at the topology's own, which load
+topology = "hybrid"
+elements = "ideal"
+
+[band]
+start = 17e9
+stop = 22e9
+points = 101
+
+[load]
+capacitance = 90e-15
+
+[bounds]
+R = [10, 500]
+Raux = [1, 200]

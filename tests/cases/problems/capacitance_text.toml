@@ -1,0 +1,11 @@
+# refused: a load that is not a number
+topology = "hybrid"
+elements = "ideal"
+
+[band]
+start = 17e9
+stop = 22e9
+points = 101
+
+[load]
+capacitance = "90f"

@@ -1,0 +1,11 @@
+# refused: neither capacitance nor touchstone
+topology = "hybrid"
+elements = "ideal"
+
+[band]
+start = 17e9
+stop = 22e9
+points = 101
+
+[load]
+port = "pin"

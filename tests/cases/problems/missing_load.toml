@@ -1,0 +1,8 @@
+# refused: no [load]
+topology = "hybrid"
+elements = "ideal"
+
+[band]
+start = 17e9
+stop = 22e9
+points = 101

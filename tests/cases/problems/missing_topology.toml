@@ -1,0 +1,10 @@
+# refused: no topology
+elements = "ideal"
+
+[band]
+start = 17e9
+stop = 22e9
+points = 101
+
+[load]
+capacitance = 90e-15

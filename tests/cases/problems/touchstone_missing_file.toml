@@ -1,0 +1,12 @@
+# refused: no such Touchstone file
+topology = "hybrid"
+elements = "ideal"
+
+[band]
+start = 17e9
+stop = 22e9
+points = 101
+
+[load]
+touchstone = "no_such_load.s1p"
+port = "pin"

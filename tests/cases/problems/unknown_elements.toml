@@ -1,0 +1,11 @@
+# refused: no element kind of that name
+topology = "hybrid"
+elements = "real"
+
+[band]
+start = 17e9
+stop = 22e9
+points = 101
+
+[load]
+capacitance = 90e-15

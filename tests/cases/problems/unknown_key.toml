@@ -1,0 +1,12 @@
+# refused: seed belongs in [objective]
+topology = "hybrid"
+elements = "ideal"
+seed = 1
+
+[band]
+start = 17e9
+stop = 22e9
+points = 101
+
+[load]
+capacitance = 90e-15

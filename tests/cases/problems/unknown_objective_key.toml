@@ -1,0 +1,14 @@
+# refused: objective.budget is not a key
+topology = "hybrid"
+elements = "ideal"
+
+[band]
+start = 17e9
+stop = 22e9
+points = 101
+
+[load]
+capacitance = 90e-15
+
+[objective]
+budget = 10

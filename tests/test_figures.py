@@ -1,0 +1,157 @@
+import numpy as np
+import pytest
+
+from boa_phase import figures
+
+F0 = 19.5e9
+
+
+def quadrature(lead_deg, ratio=1.0, voi=1.0):
+    """VOQ leading VOI by lead_deg, with |VOQ| = ratio |VOI|."""
+    return voi * ratio * np.exp(1j * np.radians(lead_deg))
+
+
+def test_frequencies_hold_the_centre():
+    grid = figures.frequencies()
+    assert grid.size == 101 and grid[0] == 17e9 and grid[-1] == 22e9
+    assert np.sum(np.isclose(grid, F0, rtol=0, atol=1.0)) == 1
+
+
+# limits: phase error 4 deg, gain error 0.25, mean gain 0.7
+
+@pytest.mark.parametrize("offset", [4.01, -4.01])
+def test_phase_error_just_past_the_limit(offset):
+    error = figures.worst(figures.phase_error_curve(1.0, quadrature(90 - offset)))
+    assert error > 4
+
+
+@pytest.mark.parametrize("offset", [3.99, -3.99])
+def test_phase_error_just_inside_the_limit(offset):
+    error = figures.worst(figures.phase_error_curve(1.0, quadrature(90 - offset)))
+    assert error < 4
+
+
+@pytest.mark.parametrize("ratio", [1.2501, 0.7499])
+def test_gain_error_just_past_the_limit(ratio):
+    assert figures.worst(figures.gain_error_curve(0.8, quadrature(90, ratio, voi=0.8))) > 0.25
+
+
+@pytest.mark.parametrize("ratio", [1.2499, 0.7501])
+def test_gain_error_just_inside_the_limit(ratio):
+    assert figures.worst(figures.gain_error_curve(0.8, quadrature(90, ratio, voi=0.8))) < 0.25
+
+
+def test_gain_error_is_relative_to_voi():
+    assert figures.gain_error_curve(0.5, quadrature(90, voi=0.6)) == pytest.approx(0.2)
+
+
+def test_mean_gain_around_the_limit():
+    freqs = np.array([F0])
+    assert figures.gain_mean(freqs, [0.6999], [quadrature(90, voi=0.6999)]) < 0.7
+    assert figures.gain_mean(freqs, [0.7001], [quadrature(90, voi=0.7001)]) > 0.7
+    assert figures.gain_mean(freqs, [0.6], [quadrature(90, voi=0.7998)]) == pytest.approx(0.6999)
+
+
+def test_phase_sign():
+    assert figures.phase_error_curve(1.0, quadrature(80)) == pytest.approx(10)
+    assert figures.phase_error_curve(1.0, quadrature(100)) == pytest.approx(-10)
+    # the sign follows Q relative to I, not the absolute phases
+    assert figures.phase_error_curve(quadrature(-40), quadrature(40)) == pytest.approx(10)
+
+
+@pytest.mark.parametrize("errors", [[3.0, 1.0, -2.0], [-2.0, 1.0, 3.0], [-3.0, 1.0, 2.0], [2.0, 1.0, -3.0]],
+                         ids=["first_positive", "last_positive", "first_negative", "last_negative"])
+def test_worst_phase_error_anywhere(errors):
+    voq = quadrature(90 - np.array(errors))
+    curve = figures.phase_error_curve(np.ones(3), voq)
+    np.testing.assert_allclose(curve, errors, atol=1e-12)
+    assert figures.worst(curve) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("errors", [[0.3, 0.1, -0.2], [-0.2, 0.1, 0.3], [-0.3, 0.1, 0.2], [0.2, 0.1, -0.3]],
+                         ids=["first_positive", "last_positive", "first_negative", "last_negative"])
+def test_worst_gain_error_anywhere(errors):
+    voq = quadrature(90, 1 + np.array(errors))
+    assert figures.worst(figures.gain_error_curve(np.ones(3), voq)) == pytest.approx(0.3)
+
+
+def test_worst_per_candidate():
+    voq = quadrature(90 - np.array([[1.0, -5.0], [6.0, 2.0]]))
+    np.testing.assert_allclose(figures.worst(figures.phase_error_curve(np.ones((2, 2)), voq)), [5.0, 6.0])
+
+
+def test_mean_gain_is_taken_at_the_centre():
+    freqs = np.array([17e9, F0, 22e9])
+    for voi in ([0.2, 0.5, 0.9], [0.9, 0.5, 0.2]):
+        voq = quadrature(90, voi=np.array(voi))
+        assert figures.gain_mean(freqs, voi, voq) == pytest.approx(0.5)
+        assert figures.figures(freqs, voi, voq)["gain_mean"] == pytest.approx(0.5)
+
+
+def test_mean_gain_scales_with_the_source():
+    freqs = np.array([F0])
+    assert figures.gain_mean(freqs, [0.5], [0.5j], vin=0.5) == pytest.approx(1.0)
+
+
+def test_phase_wraps_near_180():
+    low = figures.phase_error_curve(1.0, quadrature(-89.9))
+    high = figures.phase_error_curve(1.0, quadrature(270.1))
+    assert low == pytest.approx(179.9) and high == pytest.approx(179.9)
+    # 179.9 and -179.9 are 0.2 deg apart but both are nearly a half turn out
+    across = figures.phase_error_curve(np.ones(2), quadrature(np.array([-89.9, 269.9])))
+    np.testing.assert_allclose(across, [179.9, -179.9], atol=1e-9)
+    assert figures.worst(across) == pytest.approx(179.9)
+    assert np.all(np.abs(figures.phase_error_curve(np.ones(4), quadrature(np.array([-300, -90, 270, 450])))) <= 180)
+
+
+def test_figures_of_a_band():
+    freqs = figures.frequencies()
+    voi = np.ones(freqs.size)
+    voq = quadrature(90 - np.linspace(-1, 2, freqs.size), np.linspace(0.9, 1.05, freqs.size))
+    result = figures.figures(freqs, voi, voq)
+    assert result["phase_error_deg"] == pytest.approx(2.0)
+    assert result["gain_error"] == pytest.approx(0.1)
+    assert result["gain_mean"] == pytest.approx((1 + 0.975) / 2)
+
+
+@pytest.mark.parametrize("voi, voq", [
+    ([], []),
+    ([1.0, np.nan], [1j, 1j]),
+    ([1.0, 1.0], [1j, np.inf]),
+    (["a", "b"], [1j, 1j]),
+    ("1", "1j"),
+    ([1.0, 1.0], [1j, 1j, 1j]),
+    ([1.0, 0.0], [1j, 1j]),
+    ([None, 1.0], [1j, 1j]),
+], ids=["empty", "nan", "inf", "strings", "string", "shape", "voi_zero", "none"])
+def test_garbled_curves_fail(voi, voq):
+    with pytest.raises(ValueError):
+        figures.phase_error_curve(voi, voq)
+    with pytest.raises(ValueError):
+        figures.gain_error_curve(voi, voq)
+
+
+def test_garbled_mean_gain_fails():
+    freqs = np.array([17e9, F0, 22e9])
+    voi, voq = np.ones(3), 1j * np.ones(3)
+    with pytest.raises(ValueError):
+        figures.gain_mean(np.array([17e9, 20e9, 22e9]), voi, voq)
+    with pytest.raises(ValueError):
+        figures.gain_mean(freqs[:2], voi, voq)
+    with pytest.raises(ValueError):
+        figures.gain_mean(np.array([F0, F0, 22e9]), voi, voq)
+    with pytest.raises(ValueError):
+        figures.gain_mean(freqs, voi, voq, vin=0.0)
+    with pytest.raises(ValueError):
+        figures.gain_mean(freqs, voi, voq, vin=np.nan)
+    with pytest.raises(ValueError):
+        figures.figures(np.linspace(17e9, 22e9, 100), np.ones(100), 1j * np.ones(100))
+
+
+@pytest.mark.parametrize("start, stop, points", [(22e9, 17e9, 101), (17e9, 17e9, 101), (0.0, 22e9, 101),
+                                                 (17e9, 22e9, 100), (17e9, 22e9, 1), (20e9, 22e9, 101)],
+                         ids=["start_above_stop", "no_width", "zero_start", "misses_centre", "one_point",
+                              "centre_outside"])
+def test_bad_band_fails(start, stop, points):
+    with pytest.raises(ValueError):
+        figures.frequencies(start, stop, points)

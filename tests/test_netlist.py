@@ -1,0 +1,158 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from boa_phase import figures, netlist, topology
+
+FREQS = figures.frequencies()
+LOAD = 90e-15
+
+
+def base(network):
+    return dict(network.published) or topology.symmetric_values()
+
+
+def parse_subcircuit(text, name):
+    lines = [line for line in text.splitlines() if line.strip()]
+    assert lines[0] == ".subckt %s inp inn ip in qp qn" % name
+    assert lines[-1] == ".ends %s" % name
+    elements = {}
+    for line in lines[1:-1]:
+        element, a, b, value = line.split()
+        assert element not in elements
+        elements[element] = (a, b, float(value))
+    return elements
+
+
+@pytest.mark.parametrize("name", topology.TOPOLOGIES)
+def test_subcircuit_has_one_line_per_element(name):
+    network = topology.get(name)
+    values = base(network)
+    text = netlist.subcircuit(network, values, "dut")
+    elements = parse_subcircuit(text, "dut")
+    assert len(elements) == len(network.elements)
+    for element in network.elements:
+        assert elements[element.name] == (element.a, element.b, values[element.value])
+
+
+def test_values_are_written_to_the_last_bit():
+    network = topology.get("symmetric")
+    values = topology.symmetric_values()
+    values["C"] = math.nextafter(values["C"], 1.0)
+    elements = parse_subcircuit(netlist.subcircuit(network, values, "dut"), "dut")
+    assert elements["CIp"][2] == values["C"]
+    assert elements["RQn"][2] == values["R"]
+
+
+def test_unequal_values_land_on_their_own_elements():
+    network = topology.get("asymmetric")
+    values = dict(R=95.0, C1=500e-15, C2=190e-15, L1=550e-12, L2=225e-12)
+    swapped = dict(values, C1=values["C2"], C2=values["C1"])
+    for chosen in (values, swapped):
+        elements = parse_subcircuit(netlist.subcircuit(network, chosen, "dut"), "dut")
+        assert elements["CIp"][2] == chosen["C1"] and elements["CQn"][2] == chosen["C2"]
+
+
+def test_batch_deck_layout():
+    network = topology.get("hybrid")
+    candidates = [base(network), {key: 1.1 * value for key, value in base(network).items()}]
+    deck = netlist.batch_deck(network, candidates, FREQS, LOAD, "two hybrids")
+    lines = deck.splitlines()
+    assert lines[0] == "two hybrids"
+    assert not re.search(r"\bm\s*=", deck, re.I)
+    for index in range(2):
+        prefix = "c%d_" % index
+        assert "X%d %sinp %sinn %sip %sin %sqp %sqn cand%d" % ((index,) + (prefix,) * 6 + (index,)) in lines
+        assert "V%dP %sinp 0 dc 0 ac 0.5" % (index, prefix) in lines
+        assert "V%dN %sinn 0 dc 0 ac -0.5" % (index, prefix) in lines
+        assert "save %sip %sin %sqp %sqn" % ((prefix,) * 4) in lines
+        for pin in ("ip", "in", "qp", "qn"):
+            assert "C%dL%s %s%s 0 9e-14" % (index, pin.upper(), prefix, pin) in lines
+    assert sum(line.startswith(".subckt") for line in lines) == 2
+    assert sum(line.startswith("X") for line in lines) == 2
+    assert "set num_threads=1" in lines
+    assert lines.index("set num_threads=1") < lines.index("ac lin 101 17000000000.0 22000000000.0")
+    assert "wrdata vectors.txt voi0 voq0 voi1 voq1" in lines
+
+
+def test_bench_deck_prints_the_figures():
+    network = topology.get("raux")
+    deck = netlist.bench_deck(network, base(network), FREQS, LOAD)
+    for name in ("phase_error_deg", "gain_error", "gain_mean"):
+        assert "print %s" % name in deck.splitlines()
+    assert "at=19500000000.0" in deck
+    assert "wrdata vectors.txt voi0 voq0" in deck
+    assert not re.search(r"\bm\s*=", deck, re.I)
+
+
+def test_sweep_takes_a_linear_grid():
+    assert netlist.sweep(FREQS) == (101, 17e9, 22e9)
+    shifted = FREQS.copy()
+    shifted[40] += 1e-11 * (FREQS[1] - FREQS[0])
+    assert netlist.sweep(shifted)[0] == 101
+
+
+@pytest.mark.parametrize("freqs", [
+    np.geomspace(17e9, 22e9, 101),
+    np.concatenate([FREQS[:50], FREQS[51:]]),
+    FREQS[::-1],
+    [19.5e9],
+    [0.0, 1e9, 2e9],
+    [17e9, np.nan, 22e9],
+    np.ones((2, 3)),
+], ids=["log", "gap", "falling", "single", "from zero", "nan", "two dimensional"])
+def test_deck_refuses_a_grid_that_is_not_linear(freqs):
+    network = topology.get("symmetric")
+    with pytest.raises(ValueError):
+        netlist.batch_deck(network, [topology.symmetric_values()], freqs, LOAD, "grid")
+
+
+def test_deck_refuses_a_point_just_off_the_grid():
+    shifted = FREQS.copy()
+    shifted[40] += 1e-8 * (FREQS[1] - FREQS[0])
+    with pytest.raises(ValueError, match="linear"):
+        netlist.batch_deck(topology.get("symmetric"), [topology.symmetric_values()], shifted, LOAD, "grid")
+
+
+def test_bench_deck_refuses_a_grid_without_the_centre():
+    network = topology.get("symmetric")
+    with pytest.raises(ValueError, match="exactly once"):
+        netlist.bench_deck(network, topology.symmetric_values(), np.linspace(17e9, 22e9, 100), LOAD)
+
+
+def test_deck_refuses_no_candidates():
+    with pytest.raises(ValueError, match="no candidates"):
+        netlist.batch_deck(topology.get("symmetric"), [], FREQS, LOAD, "empty")
+
+
+@pytest.mark.parametrize("change", [
+    dict(R=-95.0), dict(C1=0.0), dict(L2=float("nan")), dict(Raux=float("inf")),
+    dict(R="95"), dict(R=np.array([95.0, 96.0])), dict(Rs=50.0),
+], ids=["negative", "zero", "nan", "inf", "text", "array", "unknown"])
+def test_deck_refuses_bad_values(change):
+    network = topology.get("hybrid")
+    good = base(network)
+    with pytest.raises(ValueError):
+        netlist.batch_deck(network, [good, dict(good, **change)], FREQS, LOAD, "bad")
+
+
+def test_deck_refuses_a_missing_value():
+    network = topology.get("hybrid")
+    values = base(network)
+    del values["Raux"]
+    with pytest.raises(ValueError, match="Raux"):
+        netlist.batch_deck(network, [values], FREQS, LOAD, "missing")
+
+
+def test_deck_takes_no_load():
+    deck = netlist.batch_deck(topology.get("symmetric"), [topology.symmetric_values()], FREQS, 0.0, "no load")
+    assert "C0LQN c0_qn 0 0.0" in deck.splitlines()
+
+
+@pytest.mark.parametrize("load", [-1e-30, float("nan"), float("inf"), "90f", True, [90e-15] * 4])
+def test_deck_refuses_a_bad_load(load):
+    network = topology.get("symmetric")
+    with pytest.raises(ValueError, match="load"):
+        netlist.batch_deck(network, [topology.symmetric_values()], FREQS, load, "load")

@@ -6,9 +6,12 @@ band and a load, write the network as SPICE and xschem, and search its element v
 with batches of ngspice runs. Our own blocks are the 17 to 22 GHz RCL quadrature
 all-pass network `qaf` and the attenuator step `att_step`, for a phased-array receiver.
 
-What exists today is the first step of the build: the central cells that every network
-is drawn from, each with a schematic, a layout, an extracted netlist and a
-characterisation at 19.5 GHz.
+What exists today is the first two steps of the build. The central cells, which every
+network is drawn from, each have a schematic, a layout, an extracted netlist and a
+characterisation at 19.5 GHz. The package core knows the networks of the reference
+paper (reconstructed in `doc/topologies.md`), evaluates them in batch ngspice, in a
+vectorised nodal solver and in an lcapy reference, and runs the corner study that picks
+the block's topology (`runs/corners.md`). The optimiser and the SG13G2 block come next.
 
 | cell | holds | schematic | layout |
 |---|---|---|---|
@@ -22,7 +25,7 @@ model of it (see `doc/spiral-model.md`), and `xschem/spiral.sym` is our own symb
 ## Tools
 
 The project needs these tools on the machine: ngspice, Magic, netgen, KLayout (with its
-Python module), xschem, GNU make, Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, and
+Python module), xschem, GNU make, Python 3.11 (numpy, jinja2 and lcapy, all from PyPI), the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, the machine's sign-off command. `signoff` is the project's sign-off: a block
 is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`.
 `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a
@@ -37,6 +40,19 @@ On a fresh machine, from the project's root:
 
 `.ci/run` installs the Debian and Python packages first (a virtual environment in
 `.venv`) and then calls `make test`.
+
+The package's command line:
+
+| command | does |
+|---|---|
+| `boa-phase variants` | the published variants A to D with 90 fF, in ngspice and the reference, beside the paper's figures, and the two checks of the reconstruction (`runs/variants.md`) |
+| `boa-phase corners` | the corner study on ideal elements with the kit's corner factors (`runs/corners.md`) |
+| `boa-phase netlist TOPOLOGY --out FILE` | a SPICE subcircuit of a topology at its published values |
+| `boa-phase schematic TOPOLOGY --out FILE` | the same as an xschem schematic |
+
+`make study` reruns the two studies and the throughput benchmark; they take minutes and
+are not part of `make test`. A design problem is a small TOML file, described in
+`designs/example_ideal.toml`.
 
 ## Open items
 

@@ -14,7 +14,7 @@ from dataclasses import dataclass
 import numpy as np
 import sympy
 
-from boa_phase.topology import GROUND
+from boa_phase.topology import GROUND, mirror_node
 
 SHARED = ("inp", "inn", GROUND)
 LOAD = "CL"
@@ -49,17 +49,8 @@ def _half(node):
     return "unknown"
 
 
-def _mirror(node):
-    swap = {"inp": "inn", "inn": "inp", "ip": "in", "in": "ip", "qp": "qn", "qn": "qp"}
-    if node in swap:
-        return swap[node]
-    if node.endswith("_p"):
-        return node[:-2] + "_n"
-    return node
-
-
 def _signature(element, mirror=False):
-    a, b = (_mirror(element.a), _mirror(element.b)) if mirror else (element.a, element.b)
+    a, b = (mirror_node(element.a), mirror_node(element.b)) if mirror else (element.a, element.b)
     return element.kind, element.value, frozenset((a, b))
 
 

@@ -85,7 +85,8 @@ def _flat(value):
     return items
 
 
-def _mirror(node):
+def mirror_node(node):
+    """The node of the other half that mirrors this one."""
     swap = {"inp": "inn", "inn": "inp", "ip": "in", "in": "ip", "qp": "qn", "qn": "qp"}
     if node in swap:
         return swap[node]
@@ -99,7 +100,7 @@ def _both_halves(half):
     elements = []
     for name, kind, a, b, value in half:
         elements.append(Element(name + "p", kind, a, b, value))
-        elements.append(Element(name + "n", kind, _mirror(a), _mirror(b), value))
+        elements.append(Element(name + "n", kind, mirror_node(a), mirror_node(b), value))
     return tuple(elements)
 
 

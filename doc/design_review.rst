@@ -4,7 +4,10 @@ Design review findings
 This table keeps every finding against the plan, with the fix and what covers it.
 R1 to R12 come from the first review of the plan, in which three readers with no part
 in it each hunted one kind of fault. S1 and S2 are cases from a second reading of the
-plan and the specification, in which nothing was simulated. A finding whose cover is
+plan and the specification, in which nothing was simulated. V1 to V6 come from a review
+of our own changes to the plan (the reconstructed wiring, the spiral extraction and the
+corner study), made by a reader with no part in them who was given the specification,
+the plan and the documents of those changes, and who ran numpy checks of its own. A finding whose cover is
 a later part stays on ``signoff/pending`` until that part lands.
 
 .. list-table::
@@ -156,3 +159,57 @@ a later part stays on ``signoff/pending`` until that part lands.
        ``"differential"`` and stops without it, and ``tests/test_problem.py`` holds that
        90 fF pin files and 45 fF differential files give the same pin admittance. Only
        the mna solver takes such a load yet (pending, ``boa:touchstone_decks``).
+   * - V1
+     - The first corner study chose the asymmetric network (B), which has no Raux, so the
+       planned raux_short fault has nothing to short. In the hybrid (D) a shorted Raux
+       moves the gain error only from 0.142 to 0.148 (it fails the phase row instead),
+       and B led D by 0.06 deg while missing the stretch row at 0.172.
+     - high
+     - The study now ranks points that meet the stretch row first and prints values to
+       four digits. The fault is not retargeted: its row stays open with this reason
+       until the block's topology is fixed by the SG13G2 sizing.
+     - ``runs/corners.md`` and ``boa:fault:raux_short`` on ``signoff/pending``.
+   * - V2
+     - In the re-centred B, L2 sat on its 1 nH bound and a 1 % change moved the phase
+       error by 0.03 deg. Without the Q spirals the network met every binding row and
+       the stretch row (2.49 deg, 0.142 in the reviewer's search).
+     - medium
+     - A value on a bound is flagged in the study, and the topology rc_q (B without L2)
+       was added. Re-centred it meets 4 deg, 0.25 and 0.7 at 2.23 deg, 0.135 and 0.807,
+       meets the stretch row, and is the study's choice.
+     - ``runs/corners.md``; ``tests/test_topology.py`` and the solver tests run every
+       topology, rc_q included.
+   * - V3
+     - The chosen ideal point is sharp: 2 % on C1 or C2, or 5 fF more at the inner I
+       node (the L1 spiral's own oxide capacitance is about 10 fF), takes it from 2.84 to
+       3.6 to 4.1 deg, and 95 fF of load to 3.8 deg.
+     - medium
+     - The study prints the worst phase error with every capacitor 2 % high and low, and
+       says that the choice holds on ideal elements only. The SG13G2 sizing must carry
+       the spirals' resistance and capacitance and keep margin.
+     - ``runs/corners.md``; the sizing step (pending).
+   * - V4
+     - With postsim=1 the extracted spiral keeps no substrate network and Magic's
+       capacitance ends on ideal ground: 4.22 fF a side for spiral_150p where the model
+       acts like 1.55 fF at 19.5 GHz. The spiral model's document wrongly said that Csi
+       and Rsi would be counted twice. The review computed about 0.3 deg and 0.02 of gain
+       error between a block judged in the two views.
+     - medium
+     - The document now says what is dropped and why. Tying Magic's spiral capacitance to
+       the model's substrate nodes is open.
+     - ``boa:pex:substrate`` on ``signoff/pending``.
+   * - V5
+     - The two checks of the reconstruction hold for any pair of all-pass bridges with
+       unequal node admittances, and no published result is reproduced, so beating the
+       published values of a topology proves nothing.
+     - medium
+     - Recorded in ``runs/variants.md``. The hand-sizing comparison will rely on the
+       scripted one-value-at-a-time sweep.
+     - ``boa:hand_sizing`` on ``signoff/pending``.
+   * - V6
+     - The spiral model's document said that every spiral passes 2 nr_r arrays of
+       TopVia2 (a single turn passes none), and that k of 0.02 to 0.03 costs a degree;
+       at the study's point the review computed at most 0.3 deg for k = 0.03.
+     - low
+     - Both sentences were corrected.
+     - ``doc/spiral-model.md``.

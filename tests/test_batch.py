@@ -23,7 +23,7 @@ def folder(request):
 
 
 def base(network):
-    return dict(network.published) or topology.symmetric_values()
+    return topology.example_values(network)
 
 
 def scaled(values, factor):

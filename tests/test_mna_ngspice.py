@@ -8,7 +8,7 @@ FOLDER = "build/tests/mna_ngspice"
 
 
 def candidates(net):
-    base = net.published or topology.symmetric_values()
+    base = topology.example_values(net)
     scaled = {name: value * (1.3 if name.startswith("R") else 0.8) for name, value in base.items()}
     return [base, scaled]
 

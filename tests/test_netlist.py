@@ -11,7 +11,7 @@ LOAD = 90e-15
 
 
 def base(network):
-    return dict(network.published) or topology.symmetric_values()
+    return topology.example_values(network)
 
 
 def parse_subcircuit(text, name):

@@ -9,7 +9,7 @@ LOAD = 90e-15
 
 
 def sized(top):
-    return top.published or topology.symmetric_values()
+    return topology.example_values(top)
 
 
 @pytest.mark.parametrize("load", [0.0, LOAD], ids=["no_load", "90fF"])

@@ -18,7 +18,7 @@ LOG_PROBLEM = re.compile(r"error|not found|unable to|can ?not|missing", re.I)
 
 
 def values_of(design):
-    return topology.symmetric_values() if design.name == "symmetric" else dict(design.published)
+    return topology.example_values(design)
 
 
 def netlist(schematic_file, folder):

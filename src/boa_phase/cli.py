@@ -40,14 +40,14 @@ def corners(arguments):
 
 def deck(arguments):
     net = topology.get(arguments.topology)
-    values = net.published or topology.symmetric_values()
+    values = topology.example_values(net)
     write(arguments.out, netlist.subcircuit(net, values, arguments.name or net.name))
     return 0
 
 
 def sch(arguments):
     net = topology.get(arguments.topology)
-    values = net.published or topology.symmetric_values()
+    values = topology.example_values(net)
     schematic.write(net, values, arguments.name or net.name, arguments.out)
     print("wrote %s" % arguments.out)
     return 0

@@ -15,6 +15,7 @@ from . import devices, figures, mna, reference, spice, topology
 
 LOAD = 90e-15
 LIMITS = dict(phase_error_deg=4.0, gain_error=0.25, gain_mean=0.7)
+STRETCH_GAIN_ERROR = 0.17
 
 
 def value_kinds(net):
@@ -130,15 +131,26 @@ def variants_report(folder="build/runs/variants"):
 
 
 def format_values(values):
+    """Four significant digits, enough to reproduce a figure from the printed values."""
     parts = []
     for name, value in values.items():
         if name.startswith("C"):
-            parts.append("%s %.0f fF" % (name, value * 1e15))
+            parts.append("%s %.4g fF" % (name, value * 1e15))
         elif name.startswith("L"):
-            parts.append("%s %.0f pH" % (name, value * 1e12))
+            parts.append("%s %.4g pH" % (name, value * 1e12))
         else:
-            parts.append("%s %.1f ohm" % (name, value))
+            parts.append("%s %.4g ohm" % (name, value))
     return ", ".join(parts)
+
+
+def capacitor_sensitivity(net, values, freqs, factors, step=0.02):
+    """Worst phase error over the corners with every capacitor 2 % high, and 2 % low."""
+    kinds = value_kinds(net)
+    result = []
+    for scale in (1 + step, 1 - step):
+        moved = {n: [values[n] * (scale if kinds[n] == "C" else 1.0)] for n in net.values}
+        result.append(float(corner_figures(net, moved, freqs, factors)["phase_error_deg"].max()))
+    return result
 
 
 # corners
@@ -240,26 +252,29 @@ def corners_report(folder="build/runs/corners", evaluations=6000, seed=1):
         "where it says so in the last column. The re-centred point comes from %d counted evaluations "
         "(each one a candidate at all nine corners) of a fixed-seed search (seed %d) on the mna solver." % (evaluations, seed),
         "",
-        "| topology | point | values | worst phase error (deg) | worst gain error | least mean gain | meets 4 deg, 0.25, 0.7 | reference |",
-        "|---|---|---|---|---|---|---|---|",
+        "| topology | point | values | worst phase error (deg) | worst gain error | least mean gain | meets 4 deg, 0.25, 0.7 "
+        "| worst phase error with every C 2 % high / low (mna) | reference |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     chosen = []
     bounded = []
     for name in topology.TOPOLOGIES:
         net = topology.get(name)
-        start = net.published or topology.symmetric_values()
+        start = topology.example_values(net)
         centred, _, used = recentre(net, start, freqs, factors, evaluations, seed)
-        for label, values in (("published" if net.published else "sized for no load", start), ("re-centred", centred)):
+        first = "published" if net.published else "sized for no load" if name == "symmetric" else "centre of the bounds"
+        for label, values in ((first, start), ("re-centred", centred)):
             simulated, analytic = confirm(net, values, freqs, factors, Path(folder) / name / label.split()[0])
             worst, check = worst_over(simulated), worst_over(analytic)
             agree = (abs(worst["phase_error_deg"] - check["phase_error_deg"]) < 0.05
                      and abs(worst["gain_error"] - check["gain_error"]) <= 1e-3 * max(worst["gain_error"], 1e-3)
                      and abs(worst["gain_mean"] - check["gain_mean"]) <= 1e-3 * worst["gain_mean"])
-            lines.append("| %s | %s | %s | %.2f | %.3f | %.3f | %s | %s |" % (
+            high, low = capacitor_sensitivity(net, values, freqs, factors)
+            lines.append("| %s | %s | %s | %.3f | %.4f | %.4f | %s | %.2f / %.2f | %s |" % (
                 name, label, format_values(values), worst["phase_error_deg"], worst["gain_error"],
-                worst["gain_mean"], "yes" if meets(worst) else "no", "agrees" if agree else "DIFFERS"))
+                worst["gain_mean"], "yes" if meets(worst) else "no", high, low, "agrees" if agree else "DIFFERS"))
             if label == "re-centred" and meets(worst):
-                chosen.append((worst["phase_error_deg"], name, values))
+                chosen.append((worst["gain_error"] > STRETCH_GAIN_ERROR, worst["phase_error_deg"], name, values))
             if label == "re-centred":
                 edges = [n for n in net.values if min(abs(math.log(values[n] / b)) for b in net.bounds[n]) < 0.01]
                 if edges:
@@ -270,9 +285,12 @@ def corners_report(folder="build/runs/corners", evaluations=6000, seed=1):
                      "%s. The bounds are those of boa_phase.topology." % "; ".join(bounded))
         lines.append("")
     if chosen:
-        chosen.sort()
-        lines.append("Chosen for the block: %s, re-centred, with the lowest worst phase error among those that meet "
-                     "every binding row on ideal elements." % chosen[0][1])
+        chosen.sort(key=lambda row: row[:2])
+        lines.append("Chosen for the block: %s, re-centred. Among the points that meet every binding row on ideal "
+                     "elements, those that also meet the stretch row (gain error 0.17) come first, and then the lowest "
+                     "worst phase error. The choice holds on ideal elements only: the sizing on SG13G2 devices, with "
+                     "the spirals' resistance and capacitance, the wires and the mismatch, decides again, and the "
+                     "capacitor column shows how little margin an ideal optimum keeps." % chosen[0][2])
     else:
         lines.append("No topology meets 4 deg, 0.25 and 0.7 at every corner on ideal elements. The analysis and the "
                      "first recorded attempt are in doc/corner-study.md.")

@@ -104,7 +104,7 @@ def _both_halves(half):
     return tuple(elements)
 
 
-def _half(series_rs=False, asymmetric=False, raux=False):
+def _half(series_rs=False, asymmetric=False, raux=False, q_spiral=True):
     c_i, l_i = ("C1", "L1") if asymmetric else ("C", "L")
     c_q, l_q = ("C2", "L2") if asymmetric else ("C", "L")
     half = []
@@ -123,8 +123,10 @@ def _half(series_rs=False, asymmetric=False, raux=False):
     if series_rs:
         half += [("LQ", "L", q, "q2_p", l_q), ("RSLQ", "R", "q2_p", "inn", "Rs"),
                  ("CQ", "C", q, "q3_p", c_q), ("RSCQ", "R", "q3_p", "inn", "Rs")]
-    else:
+    elif q_spiral:
         half += [("LQ", "L", q, "inn", l_q), ("CQ", "C", q, "inn", c_q)]
+    else:
+        half.append(("CQ", "C", q, "inn", c_q))
     if raux:
         half.append(("RAUX", "R", q, "qp", "Raux"))
     return _both_halves(half)
@@ -161,6 +163,10 @@ TOPOLOGIES = {
         _topology("hybrid", "D: asymmetric with two Raux in the Q branch", _half(asymmetric=True, raux=True),
                   dict(R=95.0, C1=190e-15, C2=240e-15, L1=120e-12, L2=200e-12, Raux=50.0),
                   dict(phase_error_deg=(2.0, "below"), gain_error=(0.17, "below"), gain_mean=(0.93, "at")), "D"),
+        Topology("rc_q", "E: B without the Q spiral, R and C2 alone in the Q bridge",
+                 _half(asymmetric=True, q_spiral=False),
+                 _bounds(_half(asymmetric=True, q_spiral=False)),
+                 source="ours, added after a design review of the corner study found L2 of B doing almost nothing"),
     )
 }
 
@@ -177,3 +183,12 @@ def symmetric_values(frequency=19.5e9, inductance=150e-12):
     omega0 = 2 * math.pi * frequency / FLAT_POINT
     capacitance = 1 / (omega0 ** 2 * inductance)
     return dict(R=R_RATIO * math.sqrt(inductance / capacitance), C=capacitance, L=inductance)
+
+
+def example_values(net):
+    """A value set for any topology: the published one, the symmetric sizing, or the centre of the bounds."""
+    if net.published:
+        return dict(net.published)
+    if net.name == "symmetric":
+        return symmetric_values()
+    return {name: math.sqrt(low * high) for name, (low, high) in net.bounds.items()}

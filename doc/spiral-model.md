@@ -30,7 +30,7 @@ d_out = d + 2 nr_r w + 2 (nr_r - 1)(s + 0.01), and d_in = d.
 
 The two feed leads run in parallel from the pin edge at y = -1 to the turn they join, whose lower edge lies at y = 30 + (nr_r - 1)(w + s). We take each lead to the centre line of that turn, so l_lead = 31 + (nr_r - 1)(w + s) + w/2. Their centre pitch is p = w + s for one or two turns and p = 2 (x_via + 1.5 w + s) for three or more, with x_via the PCell's via offset at the crossing. The leads are TopMetal2 for one turn and TopMetal1 otherwise.
 
-The winding's centre line is the sum of the ring perimeters, 8 tan(22.5°) nr_r (d + w + (nr_r - 1)(s + w + 0.01)), less the pitch p where the leads enter. A spiral of nr_r turns has nr_r - 1 crossovers. At each, the top of one ring between the via centres (length 2 x_via + w) moves to TopMetal1, and both crossing pieces gain a diagonal jog of (√2 - 1)(w + s). The path passes 2 nr_r arrays of TopVia2, each of floor((w + 0.06)/1.96)² vias, in series.
+The winding's centre line is the sum of the ring perimeters, 8 tan(22.5°) nr_r (d + w + (nr_r - 1)(s + w + 0.01)), less the pitch p where the leads enter. A spiral of nr_r turns has nr_r - 1 crossovers. At each, the top of one ring between the via centres (length 2 x_via + w) moves to TopMetal1, and both crossing pieces gain a diagonal jog of (√2 - 1)(w + s). With two turns or more the path passes 2 nr_r arrays of TopVia2, each of floor((w + 0.06)/1.96)² vias, in series. A single turn stays on TopMetal2 and passes none.
 
 The overlaps of TopMetal1 with TopMetal2 are one per crossover plus one where each lead passes under each of the nr_r - 1 outer turns, which gives 3 (nr_r - 1), each about w × w.
 
@@ -87,7 +87,7 @@ The effective depth of the substrate under the winding, h_sub = 50 µm, is our a
 
 Magic does not extract a spiral, and a flattened spiral is one net from LA to LB. Our extraction (`layout/pex_cut.py`, `layout/pex.tcl` and `layout/pex_netlist.py`, run by `make pex`) therefore flattens the layout, cuts the TopMetal2 of every spiral across its electrical midpoint (the top side for an odd count of turns, the outer bottom side for an even count), lets Magic extract that, and puts each spiral back as one `inductor2` instance with `postsim=1` between the nets at its two pins. Each half of the winding keeps the capacitance that Magic gives it, which places half of the metal's capacitance at each end, as the pi model does.
 
-With postsim=1 the model keeps only Rs and Ls. Magic's extraction already gives the capacitance of the spiral metal to the substrate and between its two halves, so Cs, Cox, Csi and Rsi would otherwise be counted twice. The ngspice file sets Cs, Cox and Csi to zero, which leaves Rsi with no path to the pins. The extraction gives capacitances only and no resistance in the substrate, so after extraction the substrate loss of the spiral is lost and the simulated Q is too high.
+With postsim=1 the model keeps only Rs and Ls. Magic's extraction gives the capacitance of the spiral metal to the substrate and between its two halves, which stands in for Cox and Cs. It does not stand in for Csi and Rsi, which sit in series with Cox, but Magic ends its capacitance on an ideal ground, so they are dropped as well (the ngspice file sets Cs, Cox and Csi to zero, which leaves Rsi with no path to the pins). The extracted spiral therefore has more shunt capacitance and less loss than the schematic one. For spiral_150p Magic gives 4.22 fF at each end, where the model's Cox of 3.88 fF in series with Csi and Rsi acts like about 1.55 fF at 19.5 GHz. A design review of the corner study computed that this moves a sized block by about 0.3 deg of phase error and 0.02 of gain error. Until Magic's spiral capacitances are tied to the model's substrate nodes, the difference is an open item (`boa:pex:substrate` in `signoff/pending`).
 
 ## Range
 
@@ -112,7 +112,7 @@ Python raises a ValueError that names the parameter. In ngspice each limit has a
 - Eddy currents in the substrate, the 3.75 µm epitaxial layer of 20 Ω cm (SG13G2 Process Specification, section 1.1) and the actual position of the substrate ties.
 - Distributed effects. One pi section holds well below the self-resonance only.
 - Process corners. The model uses the typical stack, and only Rs moves with temperature (see above).
-- Magnetic coupling to other spirals. Every instance is an isolated pi, so a block with several spirals must add the mutual inductances itself. The block's sizing and its extraction (or the re-simulation that stands in for it) carry K elements between every pair of drawn spirals, from a numerical partial-inductance sum over their windings and leads. Two spirals of 40 µm radius with centres 100 µm apart couple with k of about 0.02 to 0.03, which is a degree of phase in our networks.
+- Magnetic coupling to other spirals. Every instance is an isolated pi, so a block with several spirals must add the mutual inductances itself. The block's sizing and its extraction (or the re-simulation that stands in for it) carry K elements between every pair of drawn spirals, from a numerical partial-inductance sum over their windings and leads. Two spirals of 40 µm radius with centres 100 µm apart couple with k of about 0.02 to 0.03 (a reviewer's estimate of the plan). A design review computed that k = ±0.03 between any pair of the spirals of the corner study's chosen point moves its worst phase error by at most 0.3 deg, but our spirals are 135 to 176 µm across, so k needs its own calculation from the layout.
 - The PCell's rounding of off-grid w, s and d, its substrate etching option and its own l, r, lEstim and rEstim parameters. In this kit lEstim and rEstim are fixed defaults (33.303 pH and 577.7 mΩ) for every geometry, as the report shows.
 
 ## Checks

@@ -67,6 +67,13 @@ becomes in and qp becomes qn, and `_p` inner nodes become `_n`.
 | asymmetric | B | R, C1, C2, L1, L2 | C1 and L1 in the I bridge, C2 and L2 in the Q bridge |
 | raux | C | R, C, L, Raux | Raux in series from each Q bridge node to its Q pin |
 | hybrid | D | R, C1, C2, L1, L2, Raux | B and C together |
+| rc_q | ours (E) | R, C1, L1, C2 | B without L2: the Q bridge is R from inp and C2 to inn |
+
+The last one is not the paper's. A design review of the first corner study found that
+the re-centred B had L2 on its upper bound of 1 nH while moving the phase error by only
+0.03 deg for a 1 % change, so the Q spiral was doing almost nothing. Without it the Q
+bridge is a first-order all-pass, and each half of the block needs one spiral instead
+of two. `runs/corners.md` holds it beside the others.
 
 The paper does not say which of C1, L1 and C2, L2 belongs to I, so `runs/variants.md`
 also reports B and D with the two pairs exchanged. It says that its two Raux sit "in the

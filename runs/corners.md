@@ -23,19 +23,21 @@ Measured with ngspice on the kit's rppd (w 5.89 um, l 2.0 um, the geometry rule 
 
 Worst over the corners of the worst over the band, from ngspice; the reference agrees to the digits shown where it says so in the last column. The re-centred point comes from 20000 counted evaluations (each one a candidate at all nine corners) of a fixed-seed search (seed 1) on the mna solver.
 
-| topology | point | values | worst phase error (deg) | worst gain error | least mean gain | meets 4 deg, 0.25, 0.7 | reference |
-|---|---|---|---|---|---|---|---|
-| symmetric | sized for no load | R 71.8 ohm, C 170 fF, L 150 pH | 29.08 | 1.007 | 1.051 | no | agrees |
-| symmetric | re-centred | L 1000 pH, C 223 fF, R 28.8 ohm | 11.36 | 0.208 | 0.952 | no | agrees |
-| series_rs | published | R 100.0 ohm, C 100 fF, L 300 pH, Rs 50.0 ohm | 29.50 | 2.735 | 0.214 | no | agrees |
-| series_rs | re-centred | L 278 pH, Rs 3.6 ohm, C 547 fF, R 10.0 ohm | 10.95 | 0.354 | 0.700 | no | agrees |
-| asymmetric | published | R 95.0 ohm, C1 500 fF, C2 190 fF, L1 550 pH, L2 225 pH | 82.50 | 0.580 | 1.474 | no | agrees |
-| asymmetric | re-centred | L1 438 pH, C1 30 fF, R 51.7 ohm, L2 1000 pH, C2 498 fF | 2.84 | 0.172 | 0.804 | yes | agrees |
-| raux | published | R 100.0 ohm, C 190 fF, L 150 pH, Raux 50.0 ohm | 43.75 | 0.417 | 0.895 | no | agrees |
-| raux | re-centred | L 61 pH, C 158 fF, R 117.4 ohm, Raux 84.6 ohm | 4.99 | 0.221 | 0.700 | no | agrees |
-| hybrid | published | R 95.0 ohm, C1 190 fF, C2 240 fF, L1 120 pH, L2 200 pH, Raux 50.0 ohm | 173.70 | 0.485 | 0.776 | no | agrees |
-| hybrid | re-centred | L1 401 pH, C1 39 fF, R 44.3 ohm, L2 773 pH, C2 568 fF, Raux 5.8 ohm | 2.90 | 0.141 | 0.824 | yes | agrees |
+| topology | point | values | worst phase error (deg) | worst gain error | least mean gain | meets 4 deg, 0.25, 0.7 | worst phase error with every C 2 % high / low (mna) | reference |
+|---|---|---|---|---|---|---|---|---|
+| symmetric | sized for no load | R 71.79 ohm, C 169.6 fF, L 150 pH | 29.083 | 1.0072 | 1.0507 | no | 30.03 / 28.23 | agrees |
+| symmetric | re-centred | L 1000 pH, C 223.1 fF, R 28.75 ohm | 11.361 | 0.2082 | 0.9518 | no | 12.38 / 12.14 | agrees |
+| series_rs | published | R 100 ohm, C 100 fF, L 300 pH, Rs 50 ohm | 29.505 | 2.7354 | 0.2142 | no | 28.12 / 30.93 | agrees |
+| series_rs | re-centred | L 278.2 pH, Rs 3.576 ohm, C 547.1 fF, R 10 ohm | 10.945 | 0.3540 | 0.6999 | no | 11.96 / 11.62 | agrees |
+| asymmetric | published | R 95 ohm, C1 500 fF, C2 190 fF, L1 550 pH, L2 225 pH | 82.500 | 0.5802 | 1.4737 | no | 82.06 / 82.88 | agrees |
+| asymmetric | re-centred | L1 437.5 pH, C1 29.77 fF, R 51.67 ohm, L2 999.7 pH, C2 497.6 fF | 2.843 | 0.1720 | 0.8040 | yes | 3.13 / 3.53 | agrees |
+| raux | published | R 100 ohm, C 190 fF, L 150 pH, Raux 50 ohm | 43.749 | 0.4169 | 0.8953 | no | 45.27 / 42.33 | agrees |
+| raux | re-centred | L 60.98 pH, C 157.6 fF, R 117.4 ohm, Raux 84.56 ohm | 4.988 | 0.2214 | 0.7002 | no | 5.58 / 5.73 | agrees |
+| hybrid | published | R 95 ohm, C1 190 fF, C2 240 fF, L1 120 pH, L2 200 pH, Raux 50 ohm | 173.700 | 0.4847 | 0.7763 | no | 179.43 / 167.89 | agrees |
+| hybrid | re-centred | L1 401 pH, C1 38.8 fF, R 44.26 ohm, L2 772.9 pH, C2 568.2 fF, Raux 5.795 ohm | 2.904 | 0.1414 | 0.8237 | yes | 3.31 / 3.60 | agrees |
+| rc_q | centre of the bounds | L1 223.6 pH, C1 141.4 fF, R 70.71 ohm, C2 141.4 fF | 125.277 | 0.1802 | 0.7154 | no | 125.79 / 124.75 | agrees |
+| rc_q | re-centred | L1 174.9 pH, C1 32.04 fF, R 50.24 ohm, C2 407.9 fF | 2.231 | 0.1349 | 0.8074 | yes | 2.55 / 2.75 | agrees |
 
 Re-centred values that sit on a bound of the search, so that the best point may lie beyond it: symmetric (L); series_rs (R); asymmetric (L2). The bounds are those of boa_phase.topology.
 
-Chosen for the block: asymmetric, re-centred, with the lowest worst phase error among those that meet every binding row on ideal elements.
+Chosen for the block: rc_q, re-centred. Among the points that meet every binding row on ideal elements, those that also meet the stretch row (gain error 0.17) come first, and then the lowest worst phase error. The choice holds on ideal elements only: the sizing on SG13G2 devices, with the spirals' resistance and capacitance, the wires and the mismatch, decides again, and the capacitor column shows how little margin an ideal optimum keeps.

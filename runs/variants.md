@@ -19,11 +19,11 @@ Check 2 (90 fF makes both worst errors grow): holds.
 
 | variant | values | worst phase error (deg) ngspice / reference | worst gain error ngspice / reference | mean gain ngspice / reference | published (phase / gain error / mean gain) |
 |---|---|---|---|---|---|
-| A (published) | R 100.0 ohm, C 100 fF, L 300 pH, Rs 50.0 ohm | 14.71 / 14.71 | 1.247 / 1.247 | 0.227 / 0.227 | below 2 deg / below 0.13 / 0.56 |
-| B (published) | R 95.0 ohm, C1 500 fF, C2 190 fF, L1 550 pH, L2 225 pH | 78.99 / 78.99 | 0.438 / 0.438 | 1.600 / 1.600 | 5.4 deg / 0.28 / 1.13 |
-| B (published, C1 L1 in Q) | R 95.0 ohm, C1 190 fF, C2 500 fF, L1 225 pH, L2 550 pH | 101.34 / 101.34 | 0.106 / 0.106 | 0.836 / 0.836 | 5.4 deg / 0.28 / 1.13 |
-| C (published) | R 100.0 ohm, C 190 fF, L 150 pH, Raux 50.0 ohm | 34.49 / 34.49 | 0.363 / 0.363 | 0.928 / 0.928 | below 2 deg / below 0.22 / 0.91 |
-| D (published) | R 95.0 ohm, C1 190 fF, C2 240 fF, L1 120 pH, L2 200 pH, Raux 50.0 ohm | 149.21 / 149.21 | 0.428 / 0.428 | 0.827 / 0.827 | below 2 deg / below 0.17 / 0.93 |
-| D (published, C1 L1 in Q) | R 95.0 ohm, C1 240 fF, C2 190 fF, L1 200 pH, L2 120 pH, Raux 50.0 ohm | 18.48 / 18.48 | 0.186 / 0.186 | 0.965 / 0.965 | below 2 deg / below 0.17 / 0.93 |
+| A (published) | R 100 ohm, C 100 fF, L 300 pH, Rs 50 ohm | 14.71 / 14.71 | 1.247 / 1.247 | 0.227 / 0.227 | below 2 deg / below 0.13 / 0.56 |
+| B (published) | R 95 ohm, C1 500 fF, C2 190 fF, L1 550 pH, L2 225 pH | 78.99 / 78.99 | 0.438 / 0.438 | 1.600 / 1.600 | 5.4 deg / 0.28 / 1.13 |
+| B (published, C1 L1 in Q) | R 95 ohm, C1 190 fF, C2 500 fF, L1 225 pH, L2 550 pH | 101.34 / 101.34 | 0.106 / 0.106 | 0.836 / 0.836 | 5.4 deg / 0.28 / 1.13 |
+| C (published) | R 100 ohm, C 190 fF, L 150 pH, Raux 50 ohm | 34.49 / 34.49 | 0.363 / 0.363 | 0.928 / 0.928 | below 2 deg / below 0.22 / 0.91 |
+| D (published) | R 95 ohm, C1 190 fF, C2 240 fF, L1 120 pH, L2 200 pH, Raux 50 ohm | 149.21 / 149.21 | 0.428 / 0.428 | 0.827 / 0.827 | below 2 deg / below 0.17 / 0.93 |
+| D (published, C1 L1 in Q) | R 95 ohm, C1 240 fF, C2 190 fF, L1 200 pH, L2 120 pH, Raux 50 ohm | 18.48 / 18.48 | 0.186 / 0.186 | 0.965 / 0.965 | below 2 deg / below 0.17 / 0.93 |
 
 Every variant lands far from its published result, in both readings of B and D. ngspice and the reference agree on every row, so the difference is not in the simulation. The likely cause is the wiring: our copy of the paper has no drawing of its Fig. 1, and the values were tuned in the paper's own network, in which the order of L and C, the side each resonator takes and the place of Raux may differ from our reconstruction. The paper may also have simulated lossy elements, which we do not. The reconstruction still passes both checks that need no paper, and the corner study re-centres every topology instead of using these values.

@@ -16,14 +16,14 @@ CELLS := $(SPIRALS) rc_test
 GEOMETRY_spiral_150p := -rd w=8u -rd s=2.1u -rd d=66u -rd nr=1
 GEOMETRY_spiral_500p := -rd w=6u -rd s=2.1u -rd d=60u -rd nr=2
 
-.PHONY: run test lock netlists layout pex char study signoff unit pending clean
+.PHONY: run test lock netlists layout pex char study check-optimum check-reference signoff unit pending clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 run: pex
 	$(PYTHON) -m boa_phase.characterise
 
-test: netlists layout pex unit signoff pending
+test: netlists layout pex unit check-optimum check-reference signoff pending
 
 # the locked specification from the shared lock, run outside CI; the lock check compares it
 lock:
@@ -75,6 +75,16 @@ study:
 	.venv/bin/boa-phase variants
 	.venv/bin/boa-phase corners --evaluations 20000
 	$(PYTHON) -m boa_phase.throughput
+	$(PYTHON) -m boa_phase.handsizing
+	$(PYTHON) -m boa_phase.convergence
+
+# the figures a small search reports, held against the analytic reference
+check-optimum:
+	$(PYTHON) -m boa_phase.check_optimum
+
+# the reference against ngspice at every committed optimum
+check-reference:
+	$(PYTHON) -m boa_phase.cli check
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -28,8 +28,10 @@ a later part stays on ``signoff/pending`` until that part lands.
      - ``make check-optimum`` runs a small fixed-seed search and holds the figures the
        search reports against figures that the analytic reference recomputes with figure
        code of its own.
-     - The optimiser step: the two cost-function ``[[fault]]`` entries and a unit test of
-       ``check-optimum`` on a hand-built wrong report. Not built yet (pending).
+     - ``make check-optimum`` (``boa_phase.check_optimum``) with the two cost-function
+       ``[[fault]]`` entries of ``signoff/qaf.toml``, which the command's faults check
+       passes on every run, and ``tests/test_check_optimum.py`` on hand-built wrong
+       reports (a flipped phase difference and a best-point error).
    * - R2
      - The raux_short and cmim_halved patches edit the layout script, but the copy still
        holds the clean GDS and extracted netlist, so the rows pass and the faults check
@@ -119,7 +121,11 @@ a later part stays on ``signoff/pending`` until that part lands.
      - medium
      - The design point and the comparison point are named apart, and the comparison
        point is searched under the reference's gain and gain error as constraints.
-     - ``runs/hand-sizing.md`` of the optimiser step. Not built yet (pending).
+     - ``runs/hand-sizing.md`` (``python -m boa_phase.handsizing``): the comparison point
+       is searched under sizing 1's mean gain and gain error. It beats hand sizing in 3 of
+       6 topologies, and only where the sweep never moved; against the sweep it loses on
+       gain error or mean gain in series_rs, hybrid and rc_q. Open
+       (``boa:hand_sizing``).
    * - R11
      - A 95 ohm rppd at w 2 um has about 35 ohm of heads and a body near 0.5 um long, so
        its mismatch sigma is 1.5 to 2 %.

@@ -1,0 +1,58 @@
+import pytest
+
+from boa_phase import check_optimum
+
+GOOD = dict(phase_error_deg=2.2, gain_error=0.135, gain_mean=0.81)
+
+
+def test_agreeing_figures_pass():
+    assert check_optimum.compare(GOOD, dict(GOOD)) == []
+
+
+def test_a_flipped_phase_difference_fails():
+    # phase(VOI) - phase(VOQ) in the cost: the search thinks it is near 2 deg, the network is near 178
+    reported = dict(GOOD)
+    recomputed = dict(GOOD, phase_error_deg=177.8)
+    assert any("phase_error_deg" in m for m in check_optimum.compare(reported, recomputed))
+
+
+def test_a_best_point_report_fails():
+    # the least error over the band instead of the largest
+    reported = dict(GOOD, phase_error_deg=0.02, gain_error=0.001)
+    messages = check_optimum.compare(reported, GOOD)
+    assert len(messages) == 2
+
+
+@pytest.mark.parametrize("delta, fails", [(0.049, False), (0.051, True), (-0.051, True)])
+def test_phase_just_past_the_tolerance(delta, fails):
+    reported = dict(GOOD, phase_error_deg=GOOD["phase_error_deg"] + delta)
+    assert bool(check_optimum.compare(reported, GOOD)) is fails
+
+
+@pytest.mark.parametrize("key", ["gain_error", "gain_mean"])
+@pytest.mark.parametrize("scale, fails", [(1.0009, False), (1.0011, True), (0.9989, True)])
+def test_gains_just_past_the_tolerance(key, scale, fails):
+    reported = dict(GOOD, **{key: GOOD[key] * scale})
+    assert bool(check_optimum.compare(reported, GOOD)) is fails
+
+
+@pytest.mark.parametrize("bad", [{}, dict(GOOD, phase_error_deg=float("nan"))])
+def test_a_missing_or_garbled_report_fails(bad):
+    assert check_optimum.compare(bad, GOOD)
+
+
+def test_the_returned_point_is_the_lowest_phase_error_in_both_orders():
+    class Point:
+        def __init__(self, phase):
+            self.figures = dict(GOOD, phase_error_deg=phase)
+
+    class Result:
+        pass
+
+    for order in (1, -1):
+        result = Result()
+        result.front = [Point(3.0), Point(1.0)][::order]
+        assert check_optimum.returned_point(result).figures["phase_error_deg"] == 1.0
+    result.front = []
+    with pytest.raises(ValueError):
+        check_optimum.returned_point(result)

@@ -11,7 +11,7 @@ network is drawn from, each have a schematic, a layout, an extracted netlist and
 characterisation at 19.5 GHz. The package core knows the networks of the reference
 paper (reconstructed in `doc/topologies.md`), evaluates them in batch ngspice, in a
 vectorised nodal solver and in an lcapy reference, and runs the corner study that picks
-the block's topology (`runs/corners.md`). The optimiser and the SG13G2 block come next.
+the block's topology (`runs/corners.md`). Its optimiser sizes ideal networks. The SG13G2 block comes next.
 
 | cell | holds | schematic | layout |
 |---|---|---|---|
@@ -47,10 +47,12 @@ The package's command line:
 |---|---|
 | `boa-phase variants` | the published variants A to D with 90 fF, in ngspice and the reference, beside the paper's figures, and the two checks of the reconstruction (`runs/variants.md`) |
 | `boa-phase corners` | the corner study on ideal elements with the kit's corner factors (`runs/corners.md`) |
+| `boa-phase size [FILE]` | NSGA-II over the element values of a design problem (the built-in default without a file), ranked by the mna solver and confirmed in ngspice; writes the design point to `designs/NAME.sizing.toml` |
+| `boa-phase check [SIZING...]` | the analytic reference against ngspice at every committed sizing |
 | `boa-phase netlist TOPOLOGY --out FILE` | a SPICE subcircuit of a topology at its published values |
 | `boa-phase schematic TOPOLOGY --out FILE` | the same as an xschem schematic |
 
-`make study` reruns the two studies and the throughput benchmark; they take minutes and
+`make check-optimum` holds what a small search reports against the reference. `make study` reruns the studies and the throughput benchmark; they take minutes and
 are not part of `make test`. A design problem is a small TOML file, described in
 `designs/example_ideal.toml`.
 

@@ -31,14 +31,14 @@ def variants(arguments):
 
 
 def corners(arguments):
-    text, _, _ = study.corners_report(evaluations=arguments.evaluations, seed=arguments.seed)
+    text, _, _, differs = study.corners_report(evaluations=arguments.evaluations, seed=arguments.seed)
     report = (HEADER % "corners" + "# Corner study on ideal elements\n\n"
               "Made by `boa-phase corners --evaluations %d --seed %d`.\n\n" % (arguments.evaluations, arguments.seed)
               + text)
     sys.stdout.write(text)
     if arguments.out:
         write(arguments.out, report)
-    return 0
+    return 1 if differs else 0
 
 
 def deck(arguments):

@@ -258,6 +258,7 @@ def corners_report(folder="build/runs/corners", evaluations=6000, seed=1):
     ]
     chosen = []
     bounded = []
+    differs = []
     for name in topology.TOPOLOGIES:
         net = topology.get(name)
         start = topology.example_values(net)
@@ -269,6 +270,8 @@ def corners_report(folder="build/runs/corners", evaluations=6000, seed=1):
             agree = (abs(worst["phase_error_deg"] - check["phase_error_deg"]) < 0.05
                      and abs(worst["gain_error"] - check["gain_error"]) <= 1e-3 * max(worst["gain_error"], 1e-3)
                      and abs(worst["gain_mean"] - check["gain_mean"]) <= 1e-3 * worst["gain_mean"])
+            if not agree:
+                differs.append("%s %s" % (name, label))
             high, low = capacitor_sensitivity(net, values, freqs, factors)
             lines.append("| %s | %s | %s | %.3f | %.4f | %.4f | %s | %.2f / %.2f | %s |" % (
                 name, label, format_values(values), worst["phase_error_deg"], worst["gain_error"],
@@ -294,4 +297,7 @@ def corners_report(folder="build/runs/corners", evaluations=6000, seed=1):
     else:
         lines.append("No topology meets 4 deg, 0.25 and 0.7 at every corner on ideal elements. The analysis and the "
                      "first recorded attempt are in doc/corner-study.md.")
-    return "\n".join(lines) + "\n", factors, chosen
+    if differs:
+        lines.append("")
+        lines.append("ngspice and the reference DIFFER at: %s." % "; ".join(differs))
+    return "\n".join(lines) + "\n", factors, chosen, differs

@@ -10,22 +10,24 @@ PYTHON ?= .venv/bin/python
 export PYTHONPATH := src
 
 SPIRALS := spiral_150p spiral_500p
-CELLS := $(SPIRALS) rc_test
-# cells with a schematic and no layout yet
-SCHEMATICS := qaf
+CELLS := $(SPIRALS) rc_test qaf
+# the block is drawn from its sizing
+SIZING := designs/qaf.sizing.toml
+FLOORPLAN := $(PYTHON) -m boa_phase.floorplan $(SIZING)
 
 # spiral geometry, as in the schematics
 GEOMETRY_spiral_150p := -rd w=8u -rd s=2.1u -rd d=66u -rd nr=1
 GEOMETRY_spiral_500p := -rd w=6u -rd s=2.1u -rd d=60u -rd nr=2
 
-.PHONY: run test lock netlists layout pex char study check-optimum check-reference signoff unit pending clean
+.PHONY: run test lock netlists layout pex resim views crossings char study check-optimum check-reference signoff unit \
+	pending clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 run: pex
 	$(PYTHON) -m boa_phase.characterise
 
-test: netlists layout pex unit check-optimum check-reference signoff pending
+test: netlists layout pex resim views unit check-optimum check-reference signoff pending
 
 # the locked specification from the shared lock, run outside CI; the lock check compares it
 lock:
@@ -33,7 +35,7 @@ lock:
 
 # schematic netlists for LVS, written by xschem into build/ and compared with
 # the committed ones by the command's rebuilt check
-netlists: $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
+netlists: $(CELLS:%=build/netlist/%.spice)
 
 build/netlist/%.spice: xschem/%.sch xschem/netlist.sh
 	xschem/netlist.sh $* build/netlist
@@ -57,17 +59,68 @@ build/gds/rc_test_magic.gds: layout/rc_test.tcl
 build/gds/rc_test.gds: build/gds/rc_test_magic.gds layout/add_extblock.py
 	klayout -zz -rd gds=$< -rd out=$@ -r layout/add_extblock.py
 
-# our extraction of the spiral cells: cut, Magic, then the spirals back in
-pex: $(SPIRALS:%=build/pex/%.spice) build/extracted/rc_test.spice
+# the qaf block: its floorplan as Tcl, a PCell for each spiral, then Magic
+build/gds/qaf_plan.tcl: $(SIZING) src/boa_phase/floorplan.py
+	@mkdir -p build/gds
+	$(FLOORPLAN) --tcl $@
 
+build/gds/qaf_%_pcell.gds: $(SIZING) src/boa_phase/floorplan.py layout/spiral_pcell.py
+	@mkdir -p build/gds
+	geometry="$$($(FLOORPLAN) --spiral $*)" && \
+	klayout -zz -rd cell=qaf_$* $$geometry -rd out=$@ -r layout/spiral_pcell.py
+
+build/gds/qaf_magic.gds: layout/qaf.tcl build/gds/qaf_plan.tcl build/gds/qaf_LP_pcell.gds build/gds/qaf_LN_pcell.gds
+	@mkdir -p build/mag
+	$(MAGIC) layout/qaf.tcl </dev/null
+	test -s $@
+
+build/gds/qaf.gds: build/gds/qaf_magic.gds layout/add_extblock.py
+	klayout -zz -rd gds=$< -rd out=$@ -r layout/add_extblock.py
+
+# our extraction of the spiral cells and the block: cut, Magic, then the spirals back in;
+# for the block also the wires' R and L from the drawn metal
+pex: $(SPIRALS:%=build/pex/%.spice) build/pex/qaf.spice build/pex/qaf_wired.spice build/pex/qaf_wires.md \
+	build/extracted/rc_test.spice
+
+# Magic runs once on the whole cut layout and once on every spiral alone
 build/pex/%.spice: build/gds/%.gds netlist/%.spice layout/pex_cut.py layout/pex.tcl layout/pex_netlist.py
 	rm -rf build/pex/$* && mkdir -p build/pex/$*
 	klayout -zz -rd gds=$< -rd cell=$* -rd out=build/pex/$* -r layout/pex_cut.py
 	CELL=$* $(MAGIC) layout/pex.tcl </dev/null
+	for name in $$(cut -d' ' -f1 build/pex/$*/spirals.txt); do \
+		CELL=$* PART=alone_$$name $(MAGIC) layout/pex.tcl </dev/null || exit 1; done
 	python3 layout/pex_netlist.py $* netlist/$*.spice build/pex/$* $@
+
+# the wires of the drawn block, on Python with the klayout module, one thread
+build/pex/qaf_drawn.json: build/gds/qaf.gds netlist/qaf.spice layout/wire_inductance.py src/boa_phase/drawn.py \
+		src/boa_phase/floorplan.py
+	@mkdir -p build/pex
+	OMP_NUM_THREADS=1 $(or $(PYTHON_EXE),$(error PYTHON_EXE names no Python with the klayout module)) \
+		layout/wire_inductance.py $< qaf $@ --schematic netlist/qaf.spice
+
+build/pex/qaf_wired.spice: build/pex/qaf.spice build/pex/qaf_drawn.json netlist/qaf.spice layout/pex_wired.py
+	python3 layout/pex_wired.py qaf netlist/qaf.spice build/pex/qaf.spice build/pex/qaf_drawn.json $@
+
+build/pex/qaf_wires.md: build/pex/qaf_drawn.json netlist/qaf.spice layout/wire_table.py
+	$(PYTHON) layout/wire_table.py $< netlist/qaf.spice $@
 
 build/extracted/rc_test.spice: build/gds/rc_test.gds netlist/rc_test.spice
 	signoff extract signoff/qaf.toml rc_test
+
+# the command cannot take the netlist with the wires (signoff/pending), so our own run of the ac rows
+# at the nine corners and under mismatch stands in for it, and fails on a missed row
+resim: build/pex/qaf_wired.spice
+	@mkdir -p build/resim
+	$(PYTHON) -m boa_phase.resim build/pex/qaf_wired.spice --out build/resim/qaf.md
+
+# the block at typical in each view; fails where the sizing's model and the extraction part
+views: build/pex/qaf.spice build/pex/qaf_wired.spice
+	$(PYTHON) -m boa_phase.views netlist/qaf.spice build/pex/qaf.spice build/pex/qaf_wired.spice \
+		--out build/views.md
+
+# the crossings of the specification's ranges, run once outside CI
+crossings: build/pex/qaf_wired.spice
+	$(PYTHON) -m boa_phase.resim build/pex/qaf_wired.spice --crossings --out runs/qaf-crossings.md
 
 char: pex
 	$(PYTHON) -m boa_phase.characterise --out runs/characterisation.md

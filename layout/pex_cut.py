@@ -2,8 +2,11 @@
 # of every spiral at its electrical midpoint so that Magic sees its two halves as
 # two nets, labels both pins of every spiral for the netlist builder, and removes
 # the nofill layers, which Magic would read as obstructions that hide the fringe.
+# Every spiral is also written alone (its own shapes, cut and labelled the same way),
+# so that Magic's capacitance of the spiral metal itself can be told from its wiring.
 # Run as: klayout -zz -rd gds=IN.gds -rd cell=TOP -rd out=FOLDER -r layout/pex_cut.py
-# It writes FOLDER/cut.gds and FOLDER/spirals.txt (one line a spiral: name, cell, geometry).
+# It writes FOLDER/cut.gds, FOLDER/alone_L<n>.gds and FOLDER/spirals.txt (one line a
+# spiral: name, cell, geometry).
 import re
 import sys
 
@@ -70,18 +73,54 @@ for instance in top.each_inst():
             for pin_layer, text_layer in PIN_TEXT_LAYERS.items():
                 for rectangle in child.shapes(layer(pin_layer)).each():
                     if rectangle.dbbox().contains(position):
-                        pins[shape.text.string] = (text_layer, instance.dcplx_trans * position)
+                        pins[shape.text.string] = (text_layer, position)
     if set(pins) != {"LA", "LB"}:
         fail("pex_cut: spiral %s has no LA and LB pin texts" % child.name)
-    records.append((instance.dcplx_trans, child.name, child.dbbox(), pya.Region(child.begin_shapes_rec(layer(TOPMETAL2))).merged(), values, pins))
+    records.append((instance.dcplx_trans, child, child.dbbox(), pya.Region(child.begin_shapes_rec(layer(TOPMETAL2))).merged(), values, pins))
 
 if not records:
     fail("pex_cut: %s holds no spiral" % cell)
 
-top.flatten(True)
-metal2 = pya.Region(top.begin_shapes_rec(layer(TOPMETAL2)))
-report = open(out + "/spirals.txt", "w")
-for index, (trans, child_name, box, child_metal, values, pins) in enumerate(records, start=1):
+
+def remove_nofill(target):
+    """Clears the nofill layers of a layout and returns those that held shapes."""
+    removed = []
+    for index in target.layer_indexes():
+        info = target.get_info(index)
+        if info.datatype == NOFILL_DATATYPE:
+            if any(not each.shapes(index).is_empty() for each in target.each_cell()):
+                removed.append((info.layer, info.datatype))
+            target.clear_layer(index)
+    return removed
+
+
+def write_alone(name, child, child_cut, pins):
+    """The spiral's own shapes, flattened, cut and labelled as in the whole layout, in its own file."""
+    alone = pya.Layout()
+    alone.dbu = layout.dbu
+    cell_alone = alone.create_cell("alone_" + name)
+    cell_alone.copy_tree(child)
+    cell_alone.flatten(True)
+    remove_nofill(alone)
+    # the PCell's own texts go, as in the whole layout
+    for index in alone.layer_indexes():
+        texts = [shape for shape in cell_alone.shapes(index).each() if shape.is_text()]
+        for shape in texts:
+            cell_alone.shapes(index).erase(shape)
+    metal_layer = alone.layer(TOPMETAL2[0], TOPMETAL2[1])
+    metal = pya.Region(cell_alone.shapes(metal_layer)) - pya.Region(child_cut.to_itype(alone.dbu))
+    cell_alone.shapes(metal_layer).clear()
+    cell_alone.shapes(metal_layer).insert(metal)
+    for pin, (text_layer, position) in pins.items():
+        cell_alone.shapes(alone.layer(text_layer[0], text_layer[1])).insert(
+            pya.DText("%s_%s" % (name, pin), pya.DTrans(position)))
+    alone.write("%s/alone_%s.gds" % (out, name))
+
+
+# each spiral's cut, found on its own metal, and the spiral alone in its own file
+cuts = []
+lines = []
+for index, (trans, child, box, child_metal, values, pins) in enumerate(records, start=1):
     name = "L%d" % index
     width = float(values["width"])
     turns = int(values["turns"])
@@ -95,29 +134,39 @@ for index, (trans, child_name, box, child_metal, values, pins) in enumerate(reco
             crossings.append(edge.intersection_point(axis).y)
     crossings.sort()
     if len(crossings) < 2:
-        fail("pex_cut: spiral %s does not cross its axis" % child_name)
+        fail("pex_cut: spiral %s does not cross its axis" % child.name)
     if turns % 2:
         low, high = crossings[-2], crossings[-1]
     else:
         low, high = crossings[0], crossings[1]
     if abs((high - low) - width) > WIDTH_TOLERANCE:
-        fail("pex_cut: spiral %s cut is %.4f um across, not the width %s um of its label" % (child_name, high - low, values["width"]))
-    cut = trans * pya.DBox(-0.5, low - 0.5, 0.5, high + 0.5)
-    metal2 -= pya.Region(cut.to_itype(layout.dbu))
+        fail("pex_cut: spiral %s cut is %.4f um across, not the width %s um of its label" % (child.name, high - low, values["width"]))
+    child_cut = pya.DBox(-0.5, low - 0.5, 0.5, high + 0.5)
+    write_alone(name, child, child_cut, pins)
+    cuts.append((name, trans, child_cut, pins))
+    lines.append("%s %s w=%su s=%su d=%su nr_r=%d\n" % (
+        name, child.name, values["width"], values["space"], values["diameter"], turns))
+
+# A subcell's labels would become labels of the flat cell, and Magic joins every net
+# that carries one name (the heads R1 and R2 of each rppd), so only the top's stay.
+for each in layout.each_cell():
+    if each.cell_index() != top.cell_index():
+        for index in layout.layer_indexes():
+            texts = [shape for shape in each.shapes(index).each() if shape.is_text()]
+            for shape in texts:
+                each.shapes(index).erase(shape)
+
+top.flatten(True)
+metal2 = pya.Region(top.begin_shapes_rec(layer(TOPMETAL2)))
+for name, trans, child_cut, pins in cuts:
+    metal2 -= pya.Region((trans * child_cut).to_itype(layout.dbu))
     for pin, (text_layer, position) in pins.items():
-        top.shapes(layer(text_layer)).insert(pya.DText("%s_%s" % (name, pin), pya.DTrans(position)))
-    report.write("%s %s w=%su s=%su d=%su nr_r=%d\n" % (
-        name, child_name, values["width"], values["space"], values["diameter"], turns))
-report.close()
+        top.shapes(layer(text_layer)).insert(pya.DText("%s_%s" % (name, pin), pya.DTrans(trans * position)))
+with open(out + "/spirals.txt", "w") as report:
+    report.writelines(lines)
 
 # nofill layers only steer the fill, and Magic reads them as obstructions
-removed = []
-for index in layout.layer_indexes():
-    info = layout.get_info(index)
-    if info.datatype == NOFILL_DATATYPE:
-        if not top.shapes(index).is_empty():
-            removed.append((info.layer, info.datatype))
-        layout.clear_layer(index)
+removed = remove_nofill(layout)
 print("pex_cut: removed the nofill layers %s" % (" ".join("%d/%d" % pair for pair in sorted(removed)) or "(none drawn)"))
 
 top.shapes(layer(TOPMETAL2)).clear()

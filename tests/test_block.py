@@ -92,8 +92,15 @@ def test_the_network_holds_every_device_wire_and_the_coupling(pair):
 
 def test_the_values_are_the_devices_and_the_floorplans(pair, table):
     w, l = (array[1] for array in pair.shared["Raux"])
-    assert np.array_equal(pair.values["R_RAUXP"][1], devices.rppd_values(w, l, table)["r"][0])
     plans = pair.plans
+    # the rppd and the via stacks at its two heads
+    stacks = floorplan.terminal_stack_resistance(plans[1])
+    heads = stacks["RAUXP.1"] + stacks["RAUXP.2"]
+    assert 2.5 < heads < 4.0
+    scale = table.column("stack_r_scale")
+    assert scale[-1] == 1.25 and np.all(scale[:-1] == 1.0)
+    assert pair.values["R_RAUXP"][1] == pytest.approx(devices.rppd_values(w, l, table)["r"][0] + heads * scale,
+                                                      rel=1e-12)
     assert pair.area[1] == plans[1].area
     # the mutual inductance of the placed spirals, by the exact sum
     lp, ln = block.element_geometry(pair.shared, 1)["LP"], block.element_geometry(pair.shared, 1)["LN"]
@@ -190,3 +197,68 @@ def test_a_sizing_reads_back_and_a_garbled_one_fails(table, tmp_path):
     path.write_text(path.read_text().replace("[variables]", "[other]"))
     with pytest.raises(ValueError, match="variables is missing"):
         block.read_sizing(path)
+
+
+def test_a_width_that_breaks_the_crossover_vias_moves_up_one_step():
+    variables = dict(R=[180.0, 180.0], Raux=[22.0, 22.0], C1=[9e-13, 9e-13], C2=[1.3e-13, 1.3e-13],
+                     L1_w=[7.76, 7.76], L1_d=[80.0, 80.0], L1_turns=[2, 1], L2_w=[11.66, 7.9], L2_d=[90.0, 90.0],
+                     L2_turns=[3, 2])
+    shared = block.geometry(variables)
+    # two turns at 7.8 and three at 11.7 move up; one turn has no crossover and keeps 7.8
+    assert list(shared["L1"][0]) == [7.9, 7.8]
+    assert list(shared["L2"][0]) == [11.8, 7.9]
+
+
+def test_a_candidate_whose_stacks_cannot_be_drawn_takes_an_area_past_the_limit(table, monkeypatch):
+    real = floorplan.terminal_stack_resistance
+    calls = []
+
+    def second_fails(plan):
+        calls.append(plan)
+        if len(calls) == 2:
+            raise ValueError("via6 area holds no cut")
+        return real(plan)
+
+    monkeypatch.setattr(floorplan, "terminal_stack_resistance", second_fails)
+    found = block.build({name: [ONE[name], TWO[name]] for name in block.NAMES}, table)
+    assert found.area[1] == block.UNDRAWABLE_AREA and found.area[0] < block.AREA_LIMIT
+
+
+def test_wire_segments_are_in_metres_with_the_stacks_vertical(pair):
+    plan = pair.plans[0]
+    stacks = {stack.node: stack for stack in floorplan.via_stacks(plan)}
+    pieces, owner = block.wire_segments(plan, pair.wires, stacks)
+    # every piece lies within the stack's 12 um below TopMetal2, in metres
+    assert np.all(np.abs(pieces.start[:, 2]) < 12e-6) and np.all(np.abs(pieces.end[:, 2]) < 12e-6)
+    # the wire that ends on RAUXP.1 runs down its stack to Metal2 last, with the stack's top box as section
+    number = [n for n, (name, a, b, _) in enumerate(pair.wires) if b == "RAUXP.1" or a == "RAUXP.1"][0]
+    name, a, b, _ = pair.wires[number]
+    mine = np.flatnonzero(owner == number)
+    last = mine[-1] if b == "RAUXP.1" else mine[0]
+    start, end = pieces.start[last], pieces.end[last]
+    assert start[0] == end[0] and start[1] == end[1]
+    low, high = sorted((start[2], end[2]))
+    assert low == pytest.approx(block.METAL_DEPTH["metal2"] * 1e-6) and high == pytest.approx(0.0)
+    top = [box for layer, box in stacks["RAUXP.1"].shapes if layer == "metal7"][0]
+    assert pieces.width[last] == pytest.approx((top[2] - top[0]) * 1e-6)
+    # down the stack from the wire at b, up it to the wire at a
+    assert (end[2] < start[2]) == (b == "RAUXP.1")
+    # without stacks no piece is vertical but the vias where a wire changes metal
+    bare, _ = block.wire_segments(plan, pair.wires)
+    assert len(bare.layer) < len(pieces.layer)
+
+
+def test_the_junction_vias_are_in_the_wire_that_runs_through_them(pair, table):
+    plan = pair.plans[0]
+    junctions = floorplan.junction_stack_resistance(plan)
+    assert set(junctions) >= {"q1_p.v1", "q1_p.v2"}
+    # four TopVia2 of 1.1 ohm in each landing
+    assert junctions["q1_p.v1"] == pytest.approx(1.1 / 4, rel=1e-12)
+    # q1_p's wire from LP through the crossing holds both landings beyond its metal
+    number = [n for n, (name, *_rest) in enumerate(pair.wires) if name == "q1_p.1"][0]
+    tag = block._node("q1_p.1")
+    metal = sum(devices.wire_values([plan.wires[i].length], [plan.wires[i].width], plan.wires[i].layer,
+                                    table)["r"][0] for i, _ in pair.wires[number][3])
+    scale = table.column("stack_r_scale")
+    assert pair.values["RW_" + tag][0] == pytest.approx(metal + (junctions["q1_p.v1"] + junctions["q1_p.v2"]) * scale,
+                                                        rel=1e-9)

@@ -4,17 +4,17 @@ from boa_phase import devices
 
 
 def test_rppd_geometry_keeps_the_body_2um_long():
-    # 520/(w + 0.006) + 70/w = 100 ohm puts w near 5.9 um
+    # 520/(w + 0.012) + 70/w = 100 ohm puts w near 5.889 um (88.12 + 11.89 ohm)
     w, l = devices.rppd_geometry(100.0)
     assert l == 2.0
-    assert 260 * 2 / (w + 0.006) + 2 * 35 / w == pytest.approx(100.0, rel=1e-9)
-    assert w == pytest.approx(5.895, abs=0.01)
+    assert 260 * 2 / (w + 0.012) + 2 * 35 / w == pytest.approx(100.0, rel=1e-9)
+    assert w == pytest.approx(5.889, abs=0.002)
 
 
 def test_rppd_geometry_grows_the_body_below_the_minimum_width():
     w, l = devices.rppd_geometry(2000.0)
     assert w == 0.5
-    assert 260 * l / 0.506 + 70 / 0.5 == pytest.approx(2000.0, rel=1e-9)
+    assert 260 * l / 0.512 + 70 / 0.5 == pytest.approx(2000.0, rel=1e-9)
 
 
 def test_cmim_geometry_by_hand():
@@ -75,7 +75,7 @@ from boa_phase import inductor, spice
 SPEC = ["typical", "rc_low_cold", "rc_low_hot", "rc_high_cold", "rc_high_hot",
         "r_low_c_high_cold", "r_low_c_high_hot", "r_high_c_low_cold", "r_high_c_low_hot"]
 HALF = [name + "_half_rs" for name in SPEC]
-WIRES = ["wires_l_low", "wires_l_high"]
+WIRES = ["wires_l_low", "wires_l_high", "stacks_r_high"]
 CORNERS = len(SPEC + HALF + WIRES)
 
 # kit rppd: sheet by res corner, body tc1 170e-6 and tc2 0.4e-6, heads 35 ohm um with
@@ -97,8 +97,9 @@ def hand_r(w, l, res, temp):
 
 def test_the_table_holds_the_nine_corners_then_the_same_at_half_metal_resistance_then_the_wires(table):
     assert table.names == SPEC + HALF + WIRES
-    assert [c.spiral_rs_scale for c in table.corners] == [1.0] * 9 + [0.5] * 9 + [1.0, 1.0]
-    assert [c.wire_l_scale for c in table.corners] == [1.0] * 18 + [0.8, 1.2]
+    assert [c.spiral_rs_scale for c in table.corners] == [1.0] * 9 + [0.5] * 9 + [1.0, 1.0, 1.0]
+    assert [c.wire_l_scale for c in table.corners] == [1.0] * 18 + [0.8, 1.2, 1.0]
+    assert [c.stack_r_scale for c in table.corners] == [1.0] * 20 + [1.25]
     for name in SPEC:
         full, half = table.corner(name), table.corner(name + "_half_rs")
         assert (full.temp, full.res, full.cap, full.rppd_sheet) == (half.temp, half.res, half.cap, half.rppd_sheet)
@@ -230,7 +231,7 @@ def test_wire_values_by_hand(table):
             0.22 * skin * (1 + coefficient * (corner.temp - 27)) * corner.spiral_rs_scale, rel=1e-9)
     assert values["r"][0, 0] == pytest.approx(1.0185, rel=1e-3)
     # Grover: 2e-7 * 100e-6 * (ln(200/8) + 0.5 + 0.2235 * 8/100) = 74.74 pH, moved at the wire corners
-    scales = [1.0] * 18 + [0.8, 1.2]
+    scales = [1.0] * 18 + [0.8, 1.2, 1.0]
     assert values["l"][0] == pytest.approx([74.74e-12 * s for s in scales], rel=1e-3)
     # 3.233 aF/um2 * 500 um2 + 31.175 aF/um * 200 um of side = 7.8515 fF
     assert values["c"][0] == pytest.approx([7.8515e-15] * CORNERS, rel=1e-9)
@@ -265,14 +266,14 @@ def test_mappings_refuse_values_outside_the_devices():
         devices.rppd_from_resistance([100.0, 0.5])
     with pytest.raises(ValueError, match="600000 ohm"):
         devices.rppd_from_resistance(6e5)
-    # 520/1000.006 + 70/1000 = 0.589997 ohm draws w = 1000 um, 0.58999 ohm would need 1000.01 um
-    assert devices.rppd_from_resistance(0.589997)[0][0] == 1000.0
-    with pytest.raises(ValueError, match="0.58999 ohm"):
-        devices.rppd_from_resistance(0.58999)
-    # 260 * 1000/0.506 + 140 = 513974 ohm draws l = 1000 um at w = 0.5 um, and 4 ohm more l = 1000.01 um
-    assert devices.rppd_from_resistance(513974.0)[1][0] == 1000.0
-    with pytest.raises(ValueError, match="513978 ohm"):
-        devices.rppd_from_resistance(513978.0)
+    # 520/1000.012 + 70/1000 = 0.589994 ohm draws w = 1000 um, 0.58998 ohm would need 1000.01 um
+    assert devices.rppd_from_resistance(0.589994)[0][0] == 1000.0
+    with pytest.raises(ValueError, match="0.58998 ohm"):
+        devices.rppd_from_resistance(0.58998)
+    # 260 * 1000/0.512 + 140 = 507952.5 ohm draws l = 1000 um at w = 0.5 um, and 5 ohm more l = 1000.01 um
+    assert devices.rppd_from_resistance(507952.0)[1][0] == 1000.0
+    with pytest.raises(ValueError, match="507957 ohm"):
+        devices.rppd_from_resistance(507957.0)
     # a 30 um side holds 1.3548 pF, a 30.01 um side 1.3557 pF
     assert devices.cmim_from_capacitance(1.3548e-12)[0] == 30.0
     with pytest.raises(ValueError, match="1.3557e-12"):
@@ -339,8 +340,10 @@ def test_garbled_inputs_fail(table):
 
 
 def test_a_table_with_a_missing_or_moved_corner_fails(table):
-    with pytest.raises(ValueError, match="missing wires_l_high"):
+    with pytest.raises(ValueError, match="missing stacks_r_high"):
         dataclasses.replace(table, corners=table.corners[:-1])
+    with pytest.raises(ValueError, match="missing wires_l_high"):
+        dataclasses.replace(table, corners=table.corners[:-2] + table.corners[-1:])
     with pytest.raises(ValueError, match="missing rc_low_hot"):
         dataclasses.replace(table, corners=table.corners[:2] + table.corners[3:])
     moved = (table.corners[1], table.corners[0]) + table.corners[2:]

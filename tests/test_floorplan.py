@@ -420,7 +420,7 @@ def test_area_of_a_hand_worked_geometry():
 def test_pins_sit_on_the_bottom_edge_in_ring_order():
     plan = floorplan.place(GEOMETRY)
     order = sorted(plan.pins, key=lambda name: plan.pins[name].x)
-    assert order == ["inp", "in", "qn", "qp", "ip", "inn"]
+    assert order == ["inp", "in", "qn", "vss", "qp", "ip", "inn"]
     assert all(pin.y == plan.box[1] and pin.layer == TM2 for pin in plan.pins.values())
 
 
@@ -642,3 +642,317 @@ def test_mirrored_names():
     assert floorplan.mirrored("inp.2") == "inn.2"
     assert floorplan.mirrored("in") == "ip"
     assert math.isclose(floorplan.up(7.8033), 7.805)
+
+
+# the ring of the rppd generator, which the guard strap meets
+
+@pytest.mark.parametrize("index", range(len(RPPD_CASES)))
+def test_guard_ring_contacts_sit_where_the_strap_expects(magic_cells, index):
+    folder, _ = magic_cells
+    w, l = RPPD_CASES[index]
+    strips = mag_rects(folder / ("r%d.mag" % index))["psubdiffcont"]
+    bottom = [r for r in strips if r[3] < -l / 2]
+    side = [r for r in strips if r[0] > w / 2]
+    assert bound(bottom)[1:4:2] == pytest.approx((-(l / 2 + floorplan.RING_END[1]), -(l / 2 + floorplan.RING_END[0])))
+    assert bound(side)[0:3:2] == pytest.approx((w / 2 + floorplan.RING_SIDE[0], w / 2 + floorplan.RING_SIDE[1]))
+
+
+# layout: landings, stacks, tie, strap and the Tcl file
+
+def test_a_diagonal_on_one_metal_ends_on_a_landing_square():
+    plan = floorplan.place(GEOMETRY)
+    squares = floorplan.landings(plan)
+    assert squares["q1_n.2"] == [plan.junctions["q1_n.v1"], plan.junctions["q1_n.v2"]]
+    assert squares["q1_n.1"] == [plan.junctions["q1_n.v1"]]
+    assert squares["q1_n.3"] == [plan.junctions["q1_n.v2"]]
+    assert squares["q1_n.4"] == [] and squares["q1_p.4"] == []
+
+
+def test_grid_shapes_hold_the_wire_and_lie_on_the_grid():
+    plan = floorplan.place(geometry(LN=SPIRAL_500P))
+    squares = floorplan.landings(plan)
+    for item in plan.wires:
+        exact = floorplan.wire_shapes(item, squares[item.name])
+        drawn = floorplan.grid_shapes(item, squares[item.name])
+        assert len(exact) == len(drawn)
+        for index, (first, second) in enumerate(zip(exact, drawn)):
+            # every drawn corner is the exact one or lies at most a grid step outward
+            for (x, y), (gx, gy) in zip(first, second):
+                assert abs(gx - x) <= GRID and abs(gy - y) <= GRID
+                assert round(gx / GRID, 6) == round(gx / GRID) and round(gy / GRID, 6) == round(gy / GRID)
+            if item.name in ("q1_p.2", "q1_n.2") and index == 0:
+                a, b, c = second[0], second[1], second[2]
+                assert math.hypot(c[0] - b[0], c[1] - b[1]) >= item.width
+                assert math.hypot(c[0] - b[0], c[1] - b[1]) < item.width + 2 * GRID
+                assert math.hypot(b[0] - a[0], b[1] - a[1]) == pytest.approx(item.length, abs=1e-9)
+            else:
+                assert [v for point in second for v in point] == pytest.approx(
+                    [v for point in first for v in point], abs=1e-9)
+
+
+def test_grid_shapes_refuse_a_corner_off_the_grid():
+    plan = floorplan.place(GEOMETRY)
+    item = wire(plan, "qp.1")
+    (x, top), (_, bottom) = item.path
+    moved = dataclasses.replace(item, path=((x + 0.0025, top), (x + 0.0025, bottom)))
+    with pytest.raises(ValueError, match="off the 0.005 um grid"):
+        floorplan.grid_shapes(moved)
+
+
+def stack(plan, node):
+    return next(found for found in floorplan.via_stacks(plan) if found.node == node)
+
+
+def inside(box, outer, margin=0.0):
+    return (box[0] >= outer[0] + margin - 1e-9 and box[1] >= outer[1] + margin - 1e-9
+            and box[2] <= outer[2] - margin + 1e-9 and box[3] <= outer[3] - margin + 1e-9)
+
+
+# Magic's border around the cuts of each via area, and the least enclosure the kit asks of each metal
+MAGIC_BORDER = {"via1": 0.005, "via2": 0.005, "via3": 0.005, "via4": 0.005, "via5": 0.1, "via6": 0.5}
+ENCLOSURE = {"via1": (0.05, 0.05), "via2": (0.05, 0.05), "via3": (0.05, 0.05), "via4": (0.05, 0.05),
+             "via5": (0.1, 0.42), "via6": (0.5, 0.5)}
+
+
+@pytest.mark.parametrize("turns", [(SPIRAL_500P, SPIRAL_150P), (SPIRAL_150P, SPIRAL_500P)])
+def test_every_via_area_keeps_the_kits_enclosures(turns):
+    plan = floorplan.place(geometry(LP=turns[0], LN=turns[1], CN=(20.0, 18.0)))
+    stacks = floorplan.via_stacks(plan)
+    for found in stacks:
+        metals = dict(shape for shape in found.shapes if shape[0].startswith("metal"))
+        for layer, box in found.shapes:
+            if not layer.startswith("via"):
+                continue
+            level = int(layer[3:])
+            for metal, margin in zip(("metal%d" % level, "metal%d" % (level + 1)), ENCLOSURE[layer]):
+                assert inside(box, metals[metal], margin - MAGIC_BORDER[layer]), (found.node, layer, metal)
+    nodes = {found.node for found in stacks}
+    # a stack wherever a wire meets another metal: the TM1 leads of the two-turn spiral, every
+    # rppd head, both plates of each cap, the two vias of the X, and the tie
+    spiral = "LP" if turns[0][3] == 2 else "LN"
+    expected = {spiral + ".LA", spiral + ".LB", "q1_p.v1", "q1_p.v2", "vss"}
+    expected |= {"%s.%s" % (name, part) for name in ("RP", "RN", "RAUXP", "RAUXN") for part in "12"}
+    expected |= {"%s.%s" % (name, part) for name in ("CP", "CN") for part in ("top", "bottom")}
+    assert nodes == expected
+
+
+def test_stacks_lie_under_their_wires():
+    plan = floorplan.place(geometry(LP=SPIRAL_500P))
+    squares = floorplan.landings(plan)
+    for found in floorplan.via_stacks(plan):
+        if found.node == floorplan.SUPPLY:
+            continue
+        top = [box for layer, box in found.shapes if layer == TM2]
+        assert top, found.node
+        wires = [item for item in plan.wires if found.node in (item.start, item.end)]
+        shapes = [shape for item in wires for shape in floorplan.wire_shapes(item, squares[item.name])]
+        assert any(inside(top[0], floorplan._polygon_box(shape)) for shape in shapes), found.node
+
+
+def test_a_stack_reaches_the_head_of_its_rppd():
+    plan = floorplan.place(geometry(RP=(1.0, 0.5), RN=(1.0, 0.5)))
+    device = plan.devices["RP"]
+    for part, sign in (("1", 1), ("2", -1)):
+        metal2 = dict(stack(plan, "RP." + part).shapes)["metal2"]
+        head = floorplan.rppd_footprint(*device.geometry).terminals[part][3]
+        head = (head[0] + device.x, head[1] + device.y, head[2] + device.x, head[3] + device.y)
+        assert metal2[1] < head[3] and metal2[3] > head[1]
+        # the wire ends TM2.b from the other head's wire, so the Metal2 runs out to it
+        assert abs(plan.terminals["RP." + part].y - device.y) > abs((head[1] + head[3]) / 2 - device.y)
+
+
+@pytest.mark.parametrize("depth, message", [(floorplan.STACK_DEPTH, None), (floorplan.STACK_DEPTH - GRID, "via6")])
+def test_a_stack_too_shallow_for_one_topvia2_fails(depth, message):
+    box = (0.0, 0.0, 5.0, depth)
+    pads = {TM1: box, TM2: box}
+    if message is None:
+        assert floorplan._stack(pads, TM1, TM2)[-1] == ("via6", box)
+    else:
+        with pytest.raises(ValueError, match=message):
+            floorplan._stack(pads, TM1, TM2)
+
+
+def test_the_tie_stands_on_the_bottom_edge_between_the_q_wires():
+    plan = floorplan.place(GEOMETRY)
+    tie = floorplan.tie_box(plan.pins["vss"])
+    assert plan.pins["vss"].x == 0.0 and tie[1] == plan.box[1]
+    assert tie[2] - tie[0] == floorplan.TIE
+    shapes = dict((layer, box) for layer, box in stack(plan, "vss").shapes)
+    assert inside(shapes["psd"], tie, floorplan.TIE_DIFFUSION_INSET)
+    assert all(shapes["metal%d" % level] == tie for level in range(1, 8))
+
+
+@pytest.mark.parametrize("gap, message", [(2.0, None), (1.99, "substrate tie of vss comes 1.990 um close")])
+def test_check_holds_the_tie_apart_from_the_wires(gap, message):
+    plan = floorplan.place(GEOMETRY)
+    tie = floorplan.tie_box(plan.pins["vss"])
+    item = wire(plan, "qp.1")
+    x = tie[2] + gap + item.width / 2
+    (_, top), (_, bottom) = item.path
+    points = ((item.path[0][0], top), (item.path[0][0], -48.0), (x, -48.0), (x, bottom))
+    plan = jogged(plan, "qp.1", points)
+    plan = dataclasses.replace(plan, pins=dict(plan.pins, qp=dataclasses.replace(plan.pins["qp"], x=x)))
+    item = wire(plan, "qn.1")
+    plan = jogged(plan, "qn.1", tuple((-px, py) for px, py in points))
+    plan = dataclasses.replace(plan, pins=dict(plan.pins, qn=dataclasses.replace(plan.pins["qn"], x=-x)))
+    if message is None:
+        floorplan.check(plan)
+    else:
+        with pytest.raises(ValueError, match=message):
+            floorplan.check(plan)
+
+
+def test_check_refuses_a_plan_without_the_tie():
+    plan = floorplan.place(GEOMETRY)
+    pins = {name: pin for name, pin in plan.pins.items() if name != "vss"}
+    with pytest.raises(ValueError, match="pins"):
+        floorplan.check(dataclasses.replace(plan, pins=pins))
+
+
+def test_the_strap_joins_every_guard_ring_to_the_tie():
+    plan = floorplan.place(geometry(RP=(16.0, 4.0), RN=(16.0, 4.0)))
+    boxes = floorplan.guard_strap(plan)
+    bus, riser = boxes[0], boxes[-1]
+    tie = floorplan.tie_box(plan.pins["vss"])
+    assert riser[1] == tie[3] and riser[3] == bus[1]
+    for name in ("RP", "RN", "RAUXP", "RAUXN"):
+        device = plan.devices[name]
+        w, l = device.geometry
+        strip_top = device.y - l / 2 - floorplan.RING_END[0]
+        # each ring's bottom strip meets the bus, or a drop from it reaches the bus
+        assert any(box[1] - 1e-9 <= strip_top <= box[3] + 1e-9 and box[0] <= device.x <= box[2]
+                   and box[1] <= bus[3] + 1e-9 for box in boxes)
+    # the longer R sits lower: the shorter Raux rings drop to its bus
+    assert len(boxes) == 4
+
+
+def tcl_arrays(path):
+    import tkinter
+    interpreter = tkinter.Tcl()
+    interpreter.eval("source {%s}" % path)
+    return interpreter
+
+
+def test_write_tcl_gives_the_floorplan_back():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    path = BUILD / "plan.tcl"
+    plan = floorplan.place(geometry(LN=SPIRAL_500P, CN=(20.0, 18.0)))
+    floorplan.write_tcl(plan, path)
+    assert path.read_text().splitlines()[0].startswith("# generated by boa_phase.floorplan.write_tcl")
+    tcl = tcl_arrays(path)
+
+    def value(array, key, field):
+        return tcl.eval("dict get $%s(%s) %s" % (array, key, field))
+
+    assert tcl.eval("set wires").split() == [item.name for item in plan.wires]
+    for item in plan.wires:
+        assert value("wire", item.name, "layer") == item.layer
+        assert float(value("wire", item.name, "width")) == item.width
+        points = [float(v) for point in tcl.splitlist(value("wire", item.name, "path")) for v in point.split()]
+        assert points == pytest.approx([v for point in item.path for v in point], abs=1e-9)
+    for name, device in plan.devices.items():
+        assert float(value("device", name, "x")) == pytest.approx(device.x, abs=1e-9)
+        assert value("device", name, "kind") == device.kind
+        assert int(value("device", name, "mirror")) == device.mirror
+    assert tcl.eval("set pins").split() == list(floorplan.PINS) + ["vss"]
+    assert float(value("pin", "qp", "x")) == pytest.approx(plan.pins["qp"].x)
+    crossing = tcl.splitlist(tcl.eval("set crossings"))[0].split()
+    assert crossing[:4] == ["under", "q1_p.2", "over", "q1_n.2"]
+    stacks = {found.node: found for found in floorplan.via_stacks(plan)}
+    assert tcl.eval("set stacks").split() == list(stacks)
+    for node, found in stacks.items():
+        shapes = [item.split() for item in tcl.splitlist(value("stack", node, "shapes"))]
+        assert [(layer, tuple(float(v) for v in box)) for layer, *box in shapes] == list(found.shapes)
+    assert len(tcl.splitlist(tcl.eval("set strap"))) == len(floorplan.guard_strap(plan))
+
+
+def test_write_tcl_refuses_a_broken_plan_and_writes_nothing():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    path = BUILD / "broken.tcl"
+    if path.exists():
+        path.unlink()
+    plan = floorplan.place(GEOMETRY)
+    with pytest.raises(ValueError, match="adds up to"):
+        floorplan.write_tcl(replace_wire(plan, "inn.3", length=wire(plan, "inn.3").length + 0.01), path)
+    assert not path.exists()
+
+
+# the sizing file
+
+SIZING = ROOT / "designs" / "qaf.sizing.toml"
+
+
+def test_main_writes_the_plan_of_the_sizing_and_prints_a_spirals_pcell():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    path = BUILD / "qaf_plan.tcl"
+    result = subprocess.run([os.sys.executable, "-m", "boa_phase.floorplan", str(SIZING), "--tcl", str(path),
+                             "--spiral", "LN"], capture_output=True, text=True, cwd=ROOT,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT / "src")))
+    assert result.returncode == 0, result.stderr
+    geometry_ln = floorplan.sizing_geometry(SIZING)["LN"]
+    assert result.stdout.split() == ["-rd", "w=%gu" % geometry_ln[0], "-rd", "s=%gu" % geometry_ln[1],
+                                     "-rd", "d=%gu" % geometry_ln[2], "-rd", "nr=%d" % geometry_ln[3]]
+    area = float(tcl_arrays(path).eval("set area"))
+    assert area == pytest.approx(floorplan.place(floorplan.sizing_geometry(SIZING)).area)
+
+
+@pytest.mark.parametrize("text, message", [("topology = \"ring_hybrid\"\n[geometry\n", "is not TOML"),
+                                           (None, "cannot be read")])
+def test_main_fails_on_a_garbled_or_missing_sizing(text, message):
+    BUILD.mkdir(parents=True, exist_ok=True)
+    path = BUILD / "garbled.sizing.toml"
+    if path.exists():
+        path.unlink()
+    if text is not None:
+        path.write_text(text)
+    assert floorplan.main([str(path), "--tcl", str(BUILD / "garbled.tcl")]) == 1
+    with pytest.raises(ValueError, match=message):
+        floorplan.sizing_geometry(path)
+
+
+# the via stacks' and rppd heads' resistance and capacitance, by hand
+
+def test_stack_resistance_by_hand():
+    stack = floorplan.Stack("X.1", "x", (("metal6", (0, 0, 5, 1.9)), ("metal7", (0, 0, 5, 1.9)),
+                                         ("via6", (0, 0, 5, 1.9))))
+    # TopVia2: (5 - 1 + 1.06)/1.96 = 2.58, so 2 along; (1.9 - 1 + 1.06)/1.96 = 1.0 -> 1: two cuts of 1.1 ohm
+    assert floorplan.cut_count("via6", (0, 0, 5, 1.9)) == 2
+    assert floorplan.stack_resistance(stack) == pytest.approx(0.55, rel=1e-12)
+    # a via area that holds no cut fails
+    with pytest.raises(ValueError, match="holds no cut"):
+        floorplan.stack_resistance(floorplan.Stack("X.1", "x", (("via6", (0, 0, 1.8, 1.9)),)))
+
+
+def test_head_resistance_by_hand():
+    # 72 Via1 of 9 ohm; strips (29.49 - 0.14 - 5)/2 = 12.175 um a side at 1/(0.28/0.11 + 0.55/0.088) ohm/um,
+    # a third of it, two sides in parallel
+    per_um = 1 / (0.28 / 0.11 + 0.55 / 0.088)
+    assert floorplan.head_via1_count(29.49) == 72 and floorplan.head_via1_count(3.49) == 8
+    assert floorplan.head_resistance(29.49, 5.0) == pytest.approx(9 / 72 + per_um * 12.175 / 6, rel=1e-9)
+    # a head narrower than the stack has the Via1 row only
+    assert floorplan.head_resistance(3.49, 5.0) == pytest.approx(9 / 8, rel=1e-12)
+
+
+def test_stack_capacitance_by_hand():
+    box = (0.0, 0.0, 5.0, 2.0)
+    stack = floorplan.Stack("X.1", "x", (("metal2", box), ("metal3", box), ("metal7", box), ("via2", box)))
+    # Metal2's area and the perimeters of Metal2 and Metal3; the top metal is the wire's
+    expected = 18.180 * 10 + 34.798 * 14 + 31.352 * 14
+    assert floorplan.stack_capacitance(stack) == pytest.approx(expected * 1e-18, rel=1e-12)
+    assert floorplan.stack_capacitance(floorplan.Stack("X.1", "x", (("metal7", box),))) == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_facing_capacitance_by_hand_in_either_order(order):
+    one = floorplan.Stack("A", "a", (("metal2", (0.0, 0.0, 5.0, 2.0)),))
+    two = floorplan.Stack("B", "b", (("metal2", (1.0, 4.0, 6.0, 6.0)), ("metal3", (1.0, 4.0, 6.0, 6.0))))
+    first, second = (one, two)[::order]
+    # Metal2 only, 2 um apart over 4 um
+    assert floorplan.facing_capacitance(first, second) == pytest.approx(40.981 * 4 / (2 - 0.033) * 1e-18, rel=1e-12)
+
+
+def test_rppd_head_capacitance_and_facing_by_hand():
+    # heads 10 - 0.14 = 9.86 um wide, 0.37 um tall, 2.11 um apart across a 2 um body
+    assert floorplan.head_capacitance(10.0, 2.0) == pytest.approx(
+        (35.015 * 9.86 * 0.37 + 39.585 * 2 * (9.86 + 0.37)) * 1e-18, rel=1e-9)
+    assert floorplan.rppd_head_facing(10.0, 2.0) == pytest.approx(28.735 * 9.86 / (2.11 - 0.057) * 1e-18, rel=1e-9)

@@ -460,3 +460,31 @@ def test_ngspice_follows_the_temperature(temperature):
 def test_garbled_temperature_fails(temperature):
     with pytest.raises(ValueError, match="temperature"):
         inductor.element_values(W, S, D, TURNS, temperature=temperature)
+
+
+# the PCell's crossover via arrays against TV2.c (0.5 um of TopMetal1 round a TopVia2)
+
+def test_crossover_enclosure_by_hand():
+    # w 7.8: n = round(7.86/1.96 - 0.5) = 4 vias, 0.5 + (7.8 - 7.84 + 0.06)/2 - 0.02 = 0.49 um
+    assert inductor.crossover_enclosure(7.8) == pytest.approx(0.49, abs=1e-9)
+    # w 7.82 leaves exactly 0.5 um, 7.81 leaves 0.495 um
+    assert inductor.crossover_enclosure(7.82) == pytest.approx(0.5, abs=1e-9)
+    assert inductor.crossover_enclosure(7.81) == pytest.approx(0.495, abs=1e-9)
+    # w 7.7 holds three vias: 0.5 + (7.7 - 5.88 + 0.06)/2 - 0.02 = 1.42 um
+    assert inductor.crossover_enclosure(7.7) == pytest.approx(1.42, abs=1e-9)
+
+
+def test_the_broken_widths_on_the_label_grid_are_those_the_kit_deck_flagged():
+    # the scan of the PCell through the kit's DRC deck, 2 to 16 um in 0.1 um steps, flagged 7.8 and 11.7
+    widths = [round(2.0 + 0.1 * step, 1) for step in range(141)]
+    assert [w for w in widths if not inductor.crossover_clean(w, 2)] == [7.8, 11.7]
+    assert [w for w in widths if not inductor.crossover_clean(w, 3)] == [7.8, 11.7]
+    assert all(inductor.crossover_clean(w, 1) for w in widths)
+
+
+def test_a_broken_crossover_width_is_refused_and_its_neighbours_pass():
+    with pytest.raises(ValueError, match="TV2.c"):
+        inductor.check_geometry(7.8e-6, 2.1e-6, 120e-6, 2)
+    inductor.check_geometry(7.82e-6, 2.1e-6, 120e-6, 2)
+    inductor.check_geometry(7.9e-6, 2.1e-6, 120e-6, 2)
+    inductor.check_geometry(7.8e-6, 2.1e-6, 66e-6, 1)

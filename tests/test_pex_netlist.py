@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -103,7 +104,8 @@ def test_spirals_without_a_substrate_node_fail(case):
         build(case)
 
 
-@pytest.mark.parametrize("name", ["flat.ext", "magic.spice", "spirals.txt", "schematic.spice"])
+@pytest.mark.parametrize("name", ["flat.ext", "magic.spice", "spirals.txt", "schematic.spice", "alone_L1.ext",
+                                  "alone_L2.spice"])
 def test_a_missing_input_fails(case, name):
     (case / name).unlink()
     with pytest.raises(pex_netlist.ExtractionError, match=name):
@@ -162,45 +164,88 @@ def test_the_spiral_device_keeps_postsim(tank):
     assert "xL1 in out vss inductor2 w=8u s=2.1u d=66u nr_r=1 postsim=1" in build_tank(tank).splitlines()
 
 
+# Magic's capacitance of the spiral alone in tests/cases/pex/spiral_beside_wire
+ALONE_LA, ALONE_LB, ALONE_PAIR = 12.5e-15, 12.6e-15, 2.85122e-15
+
+
+def set_alone(folder, side, farads):
+    """Magic's capacitance of the spiral alone from one pin to the substrate, given in farads."""
+    path = folder / "alone_L1.spice"
+    text, count = re.subn(r"^(C\d+) L1_%s sub \S+$" % side, r"\1 L1_%s sub %.9gf" % (side, farads * 1e15),
+                          path.read_text(), flags=re.M)
+    assert count == 1
+    path.write_text(text)
+
+
 @pytest.mark.parametrize("magic_la, magic_lb", [(1.05, 1.3), (1.3, 1.05)])
-def test_magics_spiral_capacitance_is_not_counted_twice(tank, magic_la, magic_lb):
-    cox = SPIRAL_150P.cox
-    set_magic(tank, "C3", magic_la * cox)
-    set_magic(tank, "C2", magic_lb * cox)
+def test_only_magics_capacitance_beyond_the_spiral_alone_is_kept(tank, magic_la, magic_lb):
+    set_magic(tank, "C3", magic_la * ALONE_LA)
+    set_magic(tank, "C2", magic_lb * ALONE_LB)
     found = elements(build_tank(tank))
     assert found["C3"][0] == ["in", "vss"] and found["C2"][0] == ["out", "vss"]
-    assert found["CoxL1_LA"][1] + found["C3"][1] == pytest.approx(magic_la * cox, rel=1e-5)
-    assert found["CoxL1_LB"][1] + found["C2"][1] == pytest.approx(magic_lb * cox, rel=1e-5)
+    assert ALONE_LA + found["C3"][1] == pytest.approx(magic_la * ALONE_LA, rel=1e-5)
+    assert ALONE_LB + found["C2"][1] == pytest.approx(magic_lb * ALONE_LB, rel=1e-5)
+    # the model's Cox takes the place of the spiral's own, whatever Magic's is
+    assert found["CoxL1_LA"][1] == pytest.approx(SPIRAL_150P.cox, rel=1e-5)
+
+
+def test_the_spiral_alone_and_not_cox_is_taken_off(tank):
+    # a spiral alone far above the model's Cox, as Magic gives for two turns
+    set_alone(tank, "LA", 1.4 * SPIRAL_150P.cox)
+    set_magic(tank, "C3", 1.4 * SPIRAL_150P.cox + 0.5e-15)
+    found = elements(build_tank(tank))
+    assert found["C3"][1] == pytest.approx(0.5e-15, rel=1e-5)
 
 
 def test_several_magic_capacitors_of_a_pin_net_are_summed(tank):
-    cox = SPIRAL_150P.cox
-    set_magic(tank, "C3", 1.1 * cox)
+    set_magic(tank, "C3", 1.1 * ALONE_LA)
     edit(tank / "magic.spice", "C4 tap vss", "C5 L1_LA vss 0.3f\nC4 tap vss")
     text = build_tank(tank)
     found = elements(text)
     assert "C5" not in found
-    assert found["C3"][1] == pytest.approx(0.1 * cox + 0.3e-15, rel=1e-5)
+    assert found["C3"][1] == pytest.approx(0.1 * ALONE_LA + 0.3e-15, rel=1e-5)
 
 
-def test_a_pin_net_with_less_magic_capacitance_than_cox_keeps_none(tank):
-    cox = SPIRAL_150P.cox
-    set_magic(tank, "C3", 0.9 * cox)
+def test_a_pin_net_with_less_magic_capacitance_than_the_spiral_alone_keeps_none(tank):
+    set_magic(tank, "C3", 0.9 * ALONE_LA)
     text = build_tank(tank)
     assert "C3" not in elements(text)
-    assert "* net in: the model's Cox" in text
+    assert "* Magic gives %s from in to vss, less than the spiral metal's own %s, so none of it remains" % (
+        pex_netlist.femto(0.9 * ALONE_LA), pex_netlist.femto(ALONE_LA)) in text
 
 
-@pytest.mark.parametrize("element, net", [("C3", "in"), ("C2", "out")])
-def test_a_pin_net_just_under_80_percent_of_cox_fails(tank, element, net):
-    set_magic(tank, element, 0.8 * SPIRAL_150P.cox * (1 - 1e-6))
-    with pytest.raises(pex_netlist.ExtractionError, match="spiral net %s .* below 80 %% of the model's Cox.*fringe" % net):
+def test_a_pin_net_equal_to_the_spiral_alone_keeps_nothing(tank):
+    set_magic(tank, "C3", ALONE_LA)
+    text = build_tank(tank)
+    assert "C3" not in elements(text)
+    assert "of which the spiral metal's own %s is left out" % pex_netlist.femto(ALONE_LA) in text
+
+
+@pytest.mark.parametrize("side", ["LA", "LB"])
+def test_a_spiral_alone_just_under_80_percent_of_cox_fails(tank, side):
+    set_alone(tank, side, 0.8 * SPIRAL_150P.cox * (1 - 1e-6))
+    with pytest.raises(pex_netlist.ExtractionError,
+                       match="spiral L1 alone .* from %s to the substrate, below 80 %% of the model's Cox.*fringe" % side):
         build_tank(tank)
 
 
-@pytest.mark.parametrize("element", ["C3", "C2"])
-def test_a_pin_net_just_over_80_percent_of_cox_passes(tank, element):
-    set_magic(tank, element, 0.8 * SPIRAL_150P.cox * (1 + 1e-6))
+@pytest.mark.parametrize("side", ["LA", "LB"])
+def test_a_spiral_alone_just_over_80_percent_of_cox_passes(tank, side):
+    set_alone(tank, side, 0.8 * SPIRAL_150P.cox * (1 + 1e-6))
+    assert "xL1 in out vss inductor2 w=8u s=2.1u d=66u nr_r=1 postsim=1" in build_tank(tank).splitlines()
+
+
+@pytest.mark.parametrize("element, net, own", [("C3", "in", ALONE_LA), ("C2", "out", ALONE_LB)])
+def test_a_pin_net_just_under_80_percent_of_the_spiral_alone_fails(tank, element, net, own):
+    set_magic(tank, element, 0.8 * own * (1 - 1e-6))
+    with pytest.raises(pex_netlist.ExtractionError,
+                       match="spiral net %s .* below 80 %% of the spiral metal's own .*whole layout" % net):
+        build_tank(tank)
+
+
+@pytest.mark.parametrize("element, own", [("C3", ALONE_LA), ("C2", ALONE_LB)])
+def test_a_pin_net_just_over_80_percent_of_the_spiral_alone_passes(tank, element, own):
+    set_magic(tank, element, 0.8 * own * (1 + 1e-6))
     assert element not in elements(build_tank(tank))
 
 
@@ -215,7 +260,15 @@ def test_the_coupling_between_a_spirals_own_nets_is_left_out(tank):
     found = elements(text)
     assert "C0" not in found
     assert not [name for name, (nodes, _) in found.items() if sorted(nodes) == ["in", "out"]]
-    assert "Magic's 2.85122f between LA and LB is left out" in text
+    assert "Magic gives 2.85122f between in and out, of which the spiral metal's own 2.85122f is left out" in text
+
+
+def test_coupling_between_the_pin_nets_beyond_the_spirals_own_is_kept(tank):
+    # two wires side by side from the pins add to the spiral's own coupling
+    edit(tank / "magic.spice", "C0 L1_LB L1_LA 2.85122f", "C0 L1_LB L1_LA 3.5f")
+    found = elements(build_tank(tank))
+    assert sorted(found["C0"][0]) == ["in", "out"]
+    assert found["C0"][1] == pytest.approx(3.5e-15 - ALONE_PAIR, rel=1e-5)
 
 
 def test_couplings_to_other_nets_are_kept(tank):
@@ -226,8 +279,10 @@ def test_couplings_to_other_nets_are_kept(tank):
 
 def test_the_comment_gives_magics_and_the_models_capacitance(tank):
     text = build_tank(tank)
-    assert ("* L1 w=8u s=2.1u d=66u nr_r=1: Magic gives LA 12.9f and LB 13.5f to vss, the model's Cox is %s a side"
-            % pex_netlist.femto(SPIRAL_150P.cox)) in text
+    assert ("* L1 w=8u s=2.1u d=66u nr_r=1: Magic gives the spiral alone LA 12.5f and LB 12.6f to the substrate "
+            "and 2.85122f between them, the model's Cox is %s a side" % pex_netlist.femto(SPIRAL_150P.cox)) in text
+    assert "* Magic gives 12.9f from in to vss, of which the spiral metal's own 12.5f is left out" in text
+    assert "* Magic gives 13.5f from out to vss, of which the spiral metal's own 12.6f is left out" in text
 
 
 def test_a_spiral_to_the_substrate_net_keeps_its_branch(tank):
@@ -237,7 +292,11 @@ def test_a_spiral_to_the_substrate_net_keeps_its_branch(tank):
     edit(tank / "schematic.spice", ".subckt tank in out tap vss", ".subckt tank in tap vss")
     text = build_tank(tank)
     assert "xL1 in vss vss inductor2 w=8u s=2.1u d=66u nr_r=1 postsim=1" in text
-    assert "Magic gives LA %s to vss (LB is on vss)" % pex_netlist.femto(12.9e-15 + 2.85122e-15) in text
+    # the spiral's own coupling of LA to LB is capacitance of LA to vss here, in the whole and alone
+    assert "Magic gives %s from in to vss, of which the spiral metal's own %s is left out" % (
+        pex_netlist.femto(12.9e-15 + 2.85122e-15), pex_netlist.femto(ALONE_LA + ALONE_PAIR)) in text
+    kept = [value for nodes, value in elements(text).values() if nodes == ["in", "vss"]]
+    assert kept == [pytest.approx(12.9e-15 - ALONE_LA, rel=1e-5)]
     assert elements(text)["CoxL1_LB"][0] == ["vss", "L1_LB_sub"]
 
 
@@ -287,7 +346,8 @@ def test_a_net_named_like_a_branch_node_fails(tank):
         build_tank(tank)
 
 
-@pytest.mark.parametrize("name", ["flat.ext", "magic.spice", "spirals.txt", "schematic.spice"])
+@pytest.mark.parametrize("name", ["flat.ext", "magic.spice", "spirals.txt", "schematic.spice", "alone_L1.ext",
+                                  "alone_L1.spice"])
 def test_a_missing_input_of_the_tank_fails(tank, name):
     (tank / name).unlink()
     with pytest.raises(pex_netlist.ExtractionError, match=name):
@@ -302,6 +362,46 @@ def test_the_script_names_its_command_in_the_first_line(tank, tmp_path):
     assert result.returncode == 0, result.stderr
     assert out.read_text().splitlines()[0] == (
         "* tank, written by python3 layout/pex_netlist.py %s from Magic's extraction of its cut layout" % " ".join(arguments))
+
+
+# Magic's extraction of the spiral alone
+
+def test_a_global_substrate_name_loses_its_bang(tank):
+    # Magic's .ext names the substrate "sub!", and ext2spice writes it "sub"
+    assert pex_netlist.spiral_alone(str(tank), "L1") == pytest.approx({"LA": ALONE_LA, "LB": ALONE_LB, "pair": ALONE_PAIR},
+                                                                      rel=1e-12)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("C1 L1_LA sub 12.5f", "C1 L1_LA sub 12.5q", "unreadable"),
+    ("C1 L1_LA sub 12.5f", "R1 L1_LA sub 12.5", "more than capacitors"),
+    ("C1 L1_LA sub 12.5f", "C1 L1_LA stray 12.5f", "net stray beside its two halves"),
+    ("C1 L1_LA sub 12.5f", "C1 L1_LA L1_LA 12.5f", "unexpected capacitor"),
+    (".ends\n", "", "no .ends"),
+], ids=["unit", "resistor", "other_net", "to_itself", "cut_off"])
+def test_a_garbled_spiral_alone_fails(tank, old, new, words):
+    edit(tank / "alone_L1.spice", old, new)
+    with pytest.raises(pex_netlist.ExtractionError, match=words):
+        build_tank(tank)
+
+
+def test_a_spiral_alone_that_the_cut_did_not_part_fails(tank):
+    edit(tank / "alone_L1.ext", 'node "L1_LB"', 'equiv "L1_LB" "L1_LA"\nnode "L1_LB"')
+    with pytest.raises(pex_netlist.ExtractionError, match="one net, so the cut did not part them"):
+        build_tank(tank)
+
+
+def test_a_spiral_alone_without_its_pin_fails(tank):
+    edit(tank / "alone_L1.ext", 'port "L1_LB" 2 0 0 10 10 m7\n', "")
+    edit(tank / "alone_L1.ext", 'node "L1_LB" 0 12.6 0 0 m7 0 0\n', "")
+    with pytest.raises(pex_netlist.ExtractionError, match="pin L1_LB was not extracted"):
+        build_tank(tank)
+
+
+def test_a_spiral_alone_without_a_substrate_fails(tank):
+    edit(tank / "alone_L1.ext", 'substrate "sub!" 0 0 0 0 space 0 0\n', "")
+    with pytest.raises(pex_netlist.ExtractionError, match="no substrate"):
+        build_tank(tank)
 
 
 # ports from the schematic
@@ -347,3 +447,88 @@ def test_a_schematic_without_the_cell_fails(tmp_path, text):
         ports_of(tmp_path, text)
     message = str(error.value)
     assert str(path) in message and "no .subckt pair" in message
+
+
+# the cut layout and the spiral alone, on the built spiral cell
+
+TEXTS = """
+import klayout.db as db
+layout = db.Layout()
+layout.read(GDS)
+for cell in layout.each_cell():
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                info = layout.get_info(index)
+                print("text %s %d/%d %s" % (cell.name, info.layer, info.datatype, shape.text.string.split()[0]))
+metal = db.Region(layout.top_cells()[0].begin_shapes_rec(layout.layer(134, 0))).merged()
+print("metal %d" % metal.count())
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    if info.datatype == 23 and not layout.top_cells()[0].bbox_per_layer(index).empty():
+        print("nofill %d/%d" % (info.layer, info.datatype))
+"""
+
+
+def klayout_run(tmp_path, script, **values):
+    command = ["klayout", "-zz"]
+    for key, value in values.items():
+        command += ["-rd", "%s=%s" % (key, value)]
+    path = tmp_path / "script.py"
+    path.write_text(script)
+    return subprocess.run(command + ["-r", str(path)], capture_output=True, text=True, cwd=ROOT)
+
+
+@pytest.fixture(scope="module")
+def cut_150p(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cut") / "build" / "pex" / "spiral_150p"
+    folder.mkdir(parents=True)
+    result = subprocess.run(["klayout", "-zz", "-rd", "gds=%s" % (ROOT / "build" / "gds" / "spiral_150p.gds"), "-rd",
+                             "cell=spiral_150p", "-rd", "out=%s" % folder, "-r", str(ROOT / "layout" / "pex_cut.py")],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    return folder
+
+
+def described(tmp_path, gds):
+    result = klayout_run(tmp_path, "GDS = %r\n" % str(gds) + TEXTS)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.splitlines()
+
+
+def test_the_cut_keeps_only_the_top_cells_labels(tmp_path, cut_150p):
+    lines = described(tmp_path, cut_150p / "cut.gds")
+    texts = sorted(line.split()[3] for line in lines if line.startswith("text"))
+    # the PCell's own LA, LB and geometry label are gone; the cell's ports and our pin labels stay
+    assert texts == ["L1_LA", "L1_LB", "LA", "LB", "vss"]
+
+
+def test_the_spiral_alone_is_its_own_metal_cut_and_labelled(tmp_path, cut_150p):
+    lines = described(tmp_path, cut_150p / "alone_L1.gds")
+    texts = sorted(line.split()[3] for line in lines if line.startswith("text"))
+    assert texts == ["L1_LA", "L1_LB"]
+    assert "metal 2" in lines
+    assert not [line for line in lines if line.startswith("nofill")]
+
+
+def test_magic_gives_the_spiral_alone_as_two_nets(cut_150p):
+    # pex.tcl works in build/pex/CELL under the folder it starts in
+    environment = dict(os.environ, CELL="spiral_150p", PART="alone_L1")
+    rcfile = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(ROOT / "layout" / "pex.tcl")],
+                            capture_output=True, text=True, cwd=cut_150p.parents[2], env=environment,
+                            stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stderr
+    own = pex_netlist.spiral_alone(str(cut_150p), "L1")
+    # Magic's figures for the single turn (runs/extract.md), within its printing
+    assert own["LA"] == pytest.approx(12.5613e-15, rel=1e-4) and own["LB"] == pytest.approx(12.5613e-15, rel=1e-4)
+    assert own["pair"] == pytest.approx(2.85122e-15, rel=1e-4)
+    assert own["LA"] >= 0.8 * SPIRAL_150P.cox
+
+
+def test_metal_on_no_device_gets_a_path_to_ground(tank):
+    # an untied ring beside the spiral: capacitors only
+    edit(tank / "magic.spice", "C4 tap vss 3.3f", "C4 tap vss 3.3f\nC5 ring vss 4.85f\nC6 ring L1_LA 0.28f")
+    found = elements(build_tank(tank))
+    assert [name for name in found if name.startswith("Rfloat")] == ["Rfloat0"]
+    assert found["Rfloat0"] == (["ring", "0"], 1e15)

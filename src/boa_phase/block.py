@@ -24,6 +24,10 @@ from .topology import Element, Topology
 TOPOLOGY = "ring_hybrid"
 SPACE = 2.1
 AREA_LIMIT = 250000.0
+# the area given to a candidate whose layout cannot be drawn: 4000 times the limit, so it never passes
+UNDRAWABLE_AREA = 1e9
+# the least capacitance of a layout element of the network, F
+LEAST_CAPACITANCE = 1e-21
 
 # search variables: name, scale, low, high
 VARIABLES = (
@@ -55,7 +59,8 @@ def geometry(variables, table=None):
     """Drawn geometry (um) of every element for arrays of the search variables.
 
     Spirals keep s = 2.1 um, w on the label's 0.1 um grid and d on its 0.01 um grid, and d
-    grows to the PCell's minimum where it falls below it. rppd and cap_cmim come from
+    grows to the PCell's minimum where it falls below it. A width at which the PCell's crossover
+    vias break the kit's TV2.c (7.8 and 11.7 um with two turns or more) moves up to the next step. rppd and cap_cmim come from
     their values by the rules of `devices`, on the 0.01 um grid.
     """
     result = {}
@@ -69,6 +74,9 @@ def geometry(variables, table=None):
     for name in ("L1", "L2"):
         w = snap(np.atleast_1d(variables[name + "_w"]), 0.1)
         turns = np.clip(np.round(np.atleast_1d(variables[name + "_turns"])), 1, 3).astype(int)
+        # a width at which the PCell's crossover vias break TV2.c moves one step up the grid
+        broken = np.array([not inductor.crossover_clean(float(wi), int(n)) for wi, n in zip(w, turns)], dtype=bool)
+        w = np.round(np.where(broken, w + 0.1, w), 1)
         least = np.array([inductor.minimum_diameter(float(wi), SPACE, int(n)) for wi, n in zip(w, turns)])
         d = np.maximum(snap(np.atleast_1d(variables[name + "_d"]), 0.01), np.ceil(least / 0.01 - 1e-6) * 0.01)
         result[name] = (w, np.full(w.shape, SPACE), np.round(d, 2), turns)
@@ -155,6 +163,11 @@ def structure(plan):
         add("RS_" + name, "R", _node(name + ".top"), name + "_mid")
         add("C_" + name, "C", name + "_mid", _node(name + ".bottom"))
         add("CB_" + name, "C", _node(name + ".bottom"), "0")
+    # the metal of the via stacks and the rppd heads, to the substrate, and across each rppd
+    for key in sorted(plan.terminals):
+        add("CT_" + _node(key), "C", _node(key), "0")
+    for name in RESISTORS:
+        add("CF_" + name, "C", _node(name + ".1"), _node(name + ".2"))
     wires = merged_wires(plan)
     for name, a, b, _ in wires:
         tag = _node(name)
@@ -210,23 +223,70 @@ def crossing_capacitance(plan, crossing):
             + SIDE_TM1_UNDER_TM2 * 2 * across_under) * 1e-18
 
 
-def wire_segments(plan, wires):
-    """The drawn pieces of every merged wire, each along its current from a to b, and which wire owns each."""
+# Centre heights (um) of the metals below TopMetal2's centre, from the kit's typical interconnect
+# technology file: each conductor sits at the bottom of the dielectric listed above it
+METAL_DEPTH = {"metal7": 0.0, "metal6": -5.3, "metal5": -7.395, "metal4": -8.425, "metal3": -9.455,
+               "metal2": -10.485, "metal1": -11.44}
+
+
+def _vertical(x, y, top, bottom, box):
+    """A vertical piece (um) down a stack from the centre of metal top to that of metal bottom, with the
+    stack's box as its section."""
+    return ((x, y, METAL_DEPTH[top]), (x, y, METAL_DEPTH[bottom]), box[2] - box[0], box[3] - box[1], "via")
+
+
+def wire_segments(plan, wires, stacks=None):
+    """The drawn pieces of every merged wire, each along its current from a to b, and which wire owns each.
+
+    A wire that changes metal on its way drops through a via there, and one that ends on a device's via
+    stack runs down (or up) that stack to its lowest metal, as a vertical piece with the stack's section.
+    stacks {node: Stack} are the floorplan's via stacks; None leaves the stacks out.
+    """
+    stacks = stacks or {}
     pieces, owner = [], []
-    for number, (_, _, _, parts) in enumerate(wires):
+
+    def down(node, layer, point):
+        stack = stacks.get(node)
+        if stack is None:
+            return None
+        metals = [(name, box) for name, box in stack.shapes if name in METAL_DEPTH]
+        lowest, box = metals[0]
+        if lowest == layer:
+            return None
+        return _vertical(point[0], point[1], layer, lowest, metals[-1][1])
+
+    for number, (_, a, b, parts) in enumerate(wires):
+        chain = []
         for index, forward in parts:
             wire = plan.wires[index]
             points = list(wire.path) if forward else list(reversed(wire.path))
-            layer = WIRE_LAYER[wire.layer]
             for (x0, y0), (x1, y1) in zip(points, points[1:]):
                 if math.hypot(x1 - x0, y1 - y0) > 1e-9:
-                    pieces.append(((x0, y0, layer), (x1, y1, layer), wire.width))
-                    owner.append(number)
-    start = np.array([(p[0][0] * 1e-6, p[0][1] * 1e-6, partial.LAYER_DEPTH[p[0][2]]) for p in pieces])
-    end = np.array([(p[1][0] * 1e-6, p[1][1] * 1e-6, partial.LAYER_DEPTH[p[1][2]]) for p in pieces])
+                    chain.append(((x0, y0, METAL_DEPTH[wire.layer]), (x1, y1, METAL_DEPTH[wire.layer]), wire.width,
+                                  partial.DRAWN_THICKNESS[WIRE_LAYER[wire.layer]] * 1e6, WIRE_LAYER[wire.layer]))
+        # a via where the chain changes metal
+        joined = []
+        for piece in chain:
+            if joined and abs(joined[-1][1][2] - piece[0][2]) > 1e-9:
+                x, y = piece[0][0], piece[0][1]
+                joined.append(((x, y, joined[-1][1][2]), (x, y, piece[0][2]), piece[2], piece[2], "via"))
+            joined.append(piece)
+        first_layer = plan.wires[parts[0][0]].layer
+        last_layer = plan.wires[parts[-1][0]].layer
+        start = down(a, first_layer, joined[0][0])
+        if start is not None:
+            (x, y, top), (_, _, bottom), width, thickness, layer = start
+            joined.insert(0, ((x, y, bottom), (x, y, top), width, thickness, layer))
+        end = down(b, last_layer, joined[-1][1])
+        if end is not None:
+            joined.append(end)
+        pieces += joined
+        owner += [number] * len(joined)
+    start = np.array([(p[0][0], p[0][1], p[0][2]) for p in pieces]) * 1e-6
+    end = np.array([(p[1][0], p[1][1], p[1][2]) for p in pieces]) * 1e-6
     segments = partial.Segments(start, end, np.array([p[2] for p in pieces]) * 1e-6,
-                                np.array([partial.DRAWN_THICKNESS[p[0][2]] for p in pieces]),
-                                tuple(p[0][2] for p in pieces), tuple("wire" for _ in pieces))
+                                np.array([p[3] for p in pieces]) * 1e-6,
+                                tuple(p[4] for p in pieces), tuple("wire" for _ in pieces))
     return segments, np.array(owner)
 
 
@@ -238,7 +298,11 @@ def inductance_matrix(plan, geometry_of_one, wires):
     lp, ln = geometry_of_one["LP"], geometry_of_one["LN"]
     spirals = [partial.segments(g[0] * 1e-6, g[1] * 1e-6, g[2] * 1e-6, g[3], placement=plan.spirals[name])
                for name, g in (("LP", lp), ("LN", ln))]
-    pieces, owner = wire_segments(plan, wires)
+    try:
+        stacks = {stack.node: stack for stack in floorplan.via_stacks(plan)}
+    except ValueError:
+        stacks = {}
+    pieces, owner = wire_segments(plan, wires, stacks)
     count = len(wires)
     by_wire = np.zeros((count, len(owner)))
     by_wire[owner, np.arange(len(owner))] = 1.0
@@ -270,6 +334,7 @@ class Candidates:
     area: np.ndarray
     k: np.ndarray
     table: object
+    series: dict = None     # value name -> the via stacks' resistance in it (candidates, corners)
 
 
 def _wire_signature(wires):
@@ -316,10 +381,43 @@ def build(variables, table):
         capacitor = devices.cmim_values(*shared[name], table)
         values["RS_" + element], values["C_" + element] = capacitor["r"], capacitor["c"]
         values["CB_" + element] = capacitor["c_bottom"]
+    # the via stacks that join each device to its wires, in series with the device; a candidate whose
+    # stacks cannot be drawn (a via area that holds no cut) takes an area far past the limit, which its
+    # constraint then refuses
+    stacks, stack_series, metal = [], {}, []
+    for index, plan in enumerate(plans):
+        try:
+            stacks.append(floorplan.terminal_stack_resistance(plan))
+            metal.append(floorplan.terminal_capacitance(plan))
+        except ValueError:
+            stacks.append({})
+            metal.append(({key: 0.0 for key in plan.terminals}, {name: 0.0 for name in RESISTORS}))
+            areas[index] = UNDRAWABLE_AREA
+    # a terminal on its wire's own metal has no stack; its element keeps 1 zF, as the network takes no zero
+    for key in plans[0].terminals:
+        values["CT_" + _node(key)] = np.maximum([to_ground[key] for to_ground, _ in metal], LEAST_CAPACITANCE)[:, None]
+    for name in RESISTORS:
+        values["CF_" + name] = np.maximum([across[name] for _, across in metal], LEAST_CAPACITANCE)[:, None]
+    for element in list(SPIRALS) + list(RESISTORS) + list(CAPACITORS):
+        series = (np.array([sum(value for key, value in found.items() if key.partition(".")[0] == element)
+                            for found in stacks])[:, None] * table.column("stack_r_scale")[None, :])
+        key = ("R_" if element in RESISTORS else "RS_") + element
+        values[key] = values[key] + series
+        stack_series[key] = series
     wire_scale = table.column("wire_l_scale")
+    junction_r = []
+    for plan in plans:
+        try:
+            junction_r.append(floorplan.junction_stack_resistance(plan))
+        except ValueError:
+            junction_r.append({})
     for number, (name, _, _, parts) in enumerate(wires):
         tag = _node(name)
         total = dict(r=np.zeros((count, corners)), c=np.zeros((count, corners)))
+        # the vias where the wire changes metal on its way, with the terminal stacks' corner scale
+        inner = [plans[0].wires[index].end if forward else plans[0].wires[index].start for index, forward in parts[:-1]]
+        total["r"] = total["r"] + (np.array([sum(found.get(node, 0.0) for node in inner) for found in junction_r])[:, None]
+                                   * table.column("stack_r_scale")[None, :])
         for part, _ in parts:
             lengths = np.array([plan.wires[part].length for plan in plans])
             widths = np.array([plan.wires[part].width for plan in plans])
@@ -347,7 +445,7 @@ def build(variables, table):
     values = {name: np.broadcast_to(np.asarray(value, dtype=float), (count, corners)).copy()
               for name, value in values.items()}
     network.check_values({name: value.ravel() for name, value in values.items()})
-    return Candidates(variables, shared, plans, network, wires, values, areas, factors, table)
+    return Candidates(variables, shared, plans, network, wires, values, areas, factors, table, stack_series)
 
 
 def corner_figures(candidates, freqs, load, centre=figures.CENTRE, values=None):
@@ -598,14 +696,15 @@ def kit_subcircuit(shared, index=0, name="qaf"):
     return "\n".join(lines) + "\n"
 
 
-KIT_DECK = """qaf of kit devices at the typical corner, 27 C
+# the inputs sit at vdd/2 as in the ac bench, because the rppd's resistance moves a little with its bias
+KIT_DECK = """qaf of kit devices at the typical corner, 27 C, inputs at vdd/2
 .lib {models}/cornerRES.lib res_typ
 .lib {models}/cornerCAP.lib cap_typ
 .include {model}
 {subcircuit}
 xdut inp inn ip in qp qn 0 qaf
-vinp inp 0 dc 0 ac 0.5
-vinn inn 0 dc 0 ac -0.5
+vinp inp 0 dc 0.6 ac 0.5
+vinn inn 0 dc 0.6 ac -0.5
 {loads}
 .control
 set num_threads=1
@@ -644,11 +743,20 @@ def device_network(candidates):
             node_of[_node(terminal)] = net
     elements = []
     for element in candidates.network.elements:
-        if element.kind == "K" or element.name.startswith(("RW_", "LW_", "CWA_", "CWB_", "CX")):
+        if element.kind == "K" or element.name.startswith(("RW_", "LW_", "CWA_", "CWB_", "CX", "CT_", "CF_")):
             continue
         elements.append(Element(element.name, element.kind, node_of.get(element.a, element.a),
                                 node_of.get(element.b, element.b), element.value))
     return Topology("qaf_schematic_devices", "ring_hybrid devices without wires", tuple(elements), {})
+
+
+def device_values(candidates, network):
+    """The values of the device network, (candidates, corners): the via stacks taken out, as the kit's devices
+    are joined directly on the schematic."""
+    values = {element.value: candidates.values[element.value].copy() for element in network.elements}
+    for key, series in (candidates.series or {}).items():
+        values[key] = values[key] - series
+    return values
 
 
 def reference_check(evaluated, freqs, load, centre, folder, corner="typical"):
@@ -657,7 +765,7 @@ def reference_check(evaluated, freqs, load, centre, folder, corner="typical"):
     table = evaluated.candidates.table
     index = table.names.index(corner)
     network = device_network(evaluated.candidates)
-    values = {element.value: point_values(evaluated, index)[element.value] for element in network.elements}
+    values = {name: float(value[0, index]) for name, value in device_values(evaluated.candidates, network).items()}
     admittance = load if isinstance(load, (int, float)) else load.admittance(freqs)
     reference = rfreference.figures(network, values, freqs, admittance, centre=centre)
     voi, voq = kit_voltages(evaluated.candidates.shared, freqs, load, folder)
@@ -749,7 +857,7 @@ def size(case, evaluations, seed, folder, progress=print):
 
     # the schematic's network: the same devices with no wire and no coupling
     bare = device_network(evaluated.candidates)
-    flat = {e.value: evaluated.candidates.values[e.value].ravel() for e in bare.elements}
+    flat = {name: value.ravel() for name, value in device_values(evaluated.candidates, bare).items()}
     voi, voq = mna.voi_voq(bare, flat, case.freqs, full_load)
     table_bare = figures.figures(case.freqs, voi, voq, centre=case.centre)
     schematic = {name: {key: float(value[j]) for key, value in table_bare.items()}

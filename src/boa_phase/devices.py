@@ -19,10 +19,10 @@ from . import inductor, spice
 
 LIMITS = Path("signoff/qaf.limits.toml")
 
-# rppd, typical: 260 ohm/sq body, 35 ohm um at each head, 6 nm width offset
+# rppd, typical: 260 ohm/sq body, 35 ohm um at each head, 12 nm width offset (6 nm in the kit's subcircuit and 6 nm of xw in its model)
 RPPD_SHEET = 260.0
 RPPD_HEAD = 35.0
-RPPD_DW = 0.006
+RPPD_DW = 0.012
 RPPD_LENGTH = 2.0
 RPPD_MIN_WIDTH = 0.5
 
@@ -152,21 +152,29 @@ RPPD_MAX = 1000.0
 # Our model corners beside the specification's: every one of its corners again with the
 # metal's series resistance (spirals and wires) halved, because the skin factor of the
 # model is about twice a 2-D estimate; and the wires' inductance 20 % low and high at
-# typical, because the return path of a wire on chip is not known to better than that.
+# typical, because the return path of a wire on chip is not known to better than that; and
+# the via stacks and rppd heads at the device terminals 25 % more resistive at typical, because
+# the drawn layout's own solution of those paths (layout/wire_inductance.py) reads 10 to 20 %
+# above our count of cuts and strips (runs/qaf-views.md).
 HALF_RS = "_half_rs"
 WIRE_L_CORNERS = (("wires_l_low", 0.8), ("wires_l_high", 1.2))
+STACK_R_CORNERS = (("stacks_r_high", 1.25),)
 
 
 def model_rows(limits=LIMITS):
-    """Every corner of the table in order: name, temp, res, cap, spiral_rs_scale, wire_l_scale."""
+    """Every corner of the table in order: name, temp, res, cap, spiral_rs_scale, wire_l_scale, stack_r_scale."""
     specification = corners(limits)
-    rows = [dict(c, spiral_rs_scale=1.0, wire_l_scale=1.0) for c in specification]
-    rows += [dict(c, name=c["name"] + HALF_RS, spiral_rs_scale=0.5, wire_l_scale=1.0) for c in specification]
+    rows = [dict(c, spiral_rs_scale=1.0, wire_l_scale=1.0, stack_r_scale=1.0) for c in specification]
+    rows += [dict(c, name=c["name"] + HALF_RS, spiral_rs_scale=0.5, wire_l_scale=1.0, stack_r_scale=1.0)
+             for c in specification]
     typical = [c for c in specification if c["res"] == "typ" and c["cap"] == "typ"]
     if len(typical) != 1:
         raise ValueError("%s: the wire corners need exactly one typical corner, and there are %d"
                          % (limits, len(typical)))
-    rows += [dict(typical[0], name=name, spiral_rs_scale=1.0, wire_l_scale=scale) for name, scale in WIRE_L_CORNERS]
+    rows += [dict(typical[0], name=name, spiral_rs_scale=1.0, wire_l_scale=scale, stack_r_scale=1.0)
+             for name, scale in WIRE_L_CORNERS]
+    rows += [dict(typical[0], name=name, spiral_rs_scale=1.0, wire_l_scale=1.0, stack_r_scale=scale)
+             for name, scale in STACK_R_CORNERS]
     return rows
 
 
@@ -213,6 +221,7 @@ class Corner:
     cap: str
     spiral_rs_scale: float     # of the spirals' Rs and the wires' R
     wire_l_scale: float
+    stack_r_scale: float       # of the via stacks' and rppd heads' R at the device terminals
     rppd_sheet: float          # ohm/sq
     rppd_end: float            # ohm um, each head
     rppd_width_offset: float   # um
@@ -226,16 +235,18 @@ class Corner:
 
 @dataclass(frozen=True)
 class CornerTable:
-    """The corners of the limits file, the same with the metal's resistance halved, then the two wire corners."""
+    """The corners of the limits file, the same with the metal's resistance halved, then the two wire corners and
+    the stack corner."""
     corners: tuple
     limits: Path = LIMITS
 
     def __post_init__(self):
         if not isinstance(self.corners, tuple) or not all(isinstance(c, Corner) for c in self.corners):
             raise ValueError("a corner table holds a tuple of Corner")
-        expected = [(r["name"], r["temp"], r["res"], r["cap"], r["spiral_rs_scale"], r["wire_l_scale"])
-                    for r in model_rows(self.limits)]
-        found = [(c.name, c.temp, c.res, c.cap, c.spiral_rs_scale, c.wire_l_scale) for c in self.corners]
+        expected = [(r["name"], r["temp"], r["res"], r["cap"], r["spiral_rs_scale"], r["wire_l_scale"],
+                     r["stack_r_scale"]) for r in model_rows(self.limits)]
+        found = [(c.name, c.temp, c.res, c.cap, c.spiral_rs_scale, c.wire_l_scale, c.stack_r_scale)
+                 for c in self.corners]
         if found != expected:
             missing = [row[0] for row in expected if row not in found]
             extra = [row[0] for row in found if row not in expected]

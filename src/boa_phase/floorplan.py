@@ -6,7 +6,8 @@ spirals' inner pins to the centre, where they cross on a 45 degree X (q1_p under
 TopMetal1), and a row holds each resonator's Raux, R and C on the far side of the X, with
 every pin on the bottom edge. All of it is arithmetic on the geometry, and the minus half
 is the mirror image of the plus half: the frame takes the larger of two unequal devices,
-and only a wire that ends on the smaller one differs, by that terminal's offset.
+and only a wire that ends on the smaller one differs, by that terminal's offset. For the
+layout the module adds the via stacks, the substrate tie of vss and a Tcl file of it all.
 """
 
 import functools
@@ -51,6 +52,24 @@ CMIM_BOTTOM_MARGIN = 0.6
 CMIM_TOP_INSET = 0.2
 CMIM_TOP_MIN = 1.64
 
+# the rppd guard ring's contact strips, from the body's ends and sides
+RING_END = (0.91, 1.07)
+RING_SIDE = (0.48, 0.64)
+
+# via stacks, as Magic paints them: every via area is inset from its metals so that the
+# cut array keeps the kit's enclosures (Vn.c1 0.05 um, TV1.d 0.42 um); Magic's own border
+# keeps TopVia2 0.5 um inside (TV2.c, TV2.d)
+METALS = ("metal1", "metal2", "metal3", "metal4", "metal5", TM1, TM2)
+VIA_INSET = {"via1": 0.045, "via2": 0.045, "via3": 0.045, "via4": 0.045, "via5": 0.32, "via6": 0.0}
+# one TopVia2 of 0.9 um with 0.5 um of metal each side (TV2.a, TV2.c, TV2.d)
+STACK_DEPTH = 1.9
+# the substrate tie under the vss pin, TM2.a square, and its strap to the guard rings
+TIE = 2.0
+# Magic grows pSD 0.03 um past the diffusion, which must stay inside the outline
+TIE_DIFFUSION_INSET = 0.1
+TIE_CONTACT_INSET = 0.5
+STRAP_WIDTH = 1.0
+
 DEVICES = {"LP": "inductor2", "LN": "inductor2", "RP": "rppd", "RN": "rppd", "RAUXP": "rppd",
            "RAUXN": "rppd", "CP": "cap_cmim", "CN": "cap_cmim"}
 NETS = {
@@ -64,6 +83,7 @@ NETS = {
     "qn": ("RAUXN.2", "qn"),
 }
 PINS = ("inp", "inn", "ip", "in", "qp", "qn")
+SUPPLY = "vss"
 PAIRS = {"LP": "LN", "RP": "RN", "RAUXP": "RAUXN", "CP": "CN",
          "inp": "inn", "ip": "in", "qp": "qn", "q1_p": "q1_n"}
 MIRROR = dict(PAIRS, **{value: key for key, value in PAIRS.items()})
@@ -235,7 +255,8 @@ class Pin:
 
 
 # A wire is drawn as a path with flush ends. Where two wires of one net meet on different
-# metals, a square of the wire's width on both metals holds the vias.
+# metals, a square of the wire's width on both metals holds the vias, and one fills the
+# notch where a diagonal wire ends on one metal.
 @dataclass(frozen=True)
 class Wire:
     name: str
@@ -458,6 +479,8 @@ def place(geometry, wire_width=WIRE_WIDTH):
         wire(inx + ".2", inx, inx + ".a", names["cap"] + ".bottom", [at(x_input, y_cap), bottom])
         wire(inx + ".3", inx, inx + ".a", inx, [at(x_input, y_cap), at(x_input, y_bottom)])
 
+    # the substrate tie on the centre line, between the qn and qp wires
+    pins[SUPPLY] = Pin(SUPPLY, 0.0, y_bottom, TM2, "bottom")
     crossings = [Crossing("q1_p.2", "q1_n.2", 0.0, round(y1 - c, 6))]
     keepouts = {name: _box(devices[name].x, devices[name].y, devices[name].rotation, devices[name].mirror,
                            keepout(*sizes[name])) for name in ("LP", "LN")}
@@ -499,17 +522,24 @@ def wire_shapes(wire, landings=()):
     return shapes
 
 
-def _landings(floorplan):
-    """Nodes where a wire meets a wire of another metal, with the wires that get a landing there."""
-    layers = {}
+def landings(floorplan):
+    """Junctions that get a landing square, by the wires that draw it.
+
+    A square goes where a wire meets a wire of another metal, to hold the vias, and where a
+    diagonal wire ends: its flush end meets a wire along an axis at 45 degrees and would
+    leave a notch that closes to nothing (TM2.b).
+    """
+    layers, diagonal = {}, set()
     for wire in floorplan.wires:
-        for node in (wire.start, wire.end):
+        for node, (a, b) in ((wire.start, wire.path[:2]), (wire.end, wire.path[-2:])):
             if node in floorplan.junctions:
                 layers.setdefault(node, set()).add(wire.layer)
+                if abs(b[0] - a[0]) > 1e-9 and abs(b[1] - a[1]) > 1e-9:
+                    diagonal.add(node)
     found = {}
     for wire in floorplan.wires:
         found[wire.name] = [floorplan.junctions[node] for node in (wire.start, wire.end)
-                            if node in floorplan.junctions and len(layers[node]) > 1]
+                            if node in floorplan.junctions and (len(layers[node]) > 1 or node in diagonal)]
     return found
 
 
@@ -595,8 +625,8 @@ def _check(plan):
     ww = plan.wire_width
     if set(plan.devices) != set(DEVICES):
         _fail("floorplan holds the devices %s, not %s", sorted(plan.devices), sorted(DEVICES))
-    if set(plan.pins) != set(PINS):
-        _fail("floorplan holds the pins %s, not %s", sorted(plan.pins), sorted(PINS))
+    if set(plan.pins) != set(PINS) | {SUPPLY}:
+        _fail("floorplan holds the pins %s, not %s", sorted(plan.pins), sorted(PINS + (SUPPLY,)))
 
     # terminals and footprints from the placed devices
     expected_terminals = {}
@@ -730,7 +760,8 @@ def _check(plan):
             _fail("pin %s at (%g, %g) is not on the %s edge of %r", name, pin.x, pin.y, pin.edge, box)
         if pin.layer not in MIN_SPACE:
             _fail("pin %s is on %r, not on a top metal", name, pin.layer)
-        if not any(name in (wire.start, wire.end) and wire.layer == pin.layer for wire in plan.wires):
+        if name != SUPPLY and not any(name in (wire.start, wire.end) and wire.layer == pin.layer
+                                      for wire in plan.wires):
             _fail("pin %s has no wire of its metal", name)
 
     # shapes: keep-outs, foreign devices, other nets
@@ -739,8 +770,8 @@ def _check(plan):
         for terminal, box in contacts(device.kind, device.geometry, ww).items():
             key = "%s.%s" % (name, terminal)
             metals.append((key, _net_of(key), _box(device.x, device.y, device.rotation, device.mirror, box)))
-    landings = _landings(plan)
-    shapes = [(wire, shape) for wire in plan.wires for shape in wire_shapes(wire, landings[wire.name])]
+    squares = landings(plan)
+    shapes = [(wire, shape) for wire in plan.wires for shape in wire_shapes(wire, squares[wire.name])]
     for wire, shape in shapes:
         for name, keep in plan.keepouts.items():
             if overlap(shape, _box_polygon(keep)):
@@ -772,6 +803,13 @@ def _check(plan):
             if apart < MIN_SPACE[first.layer] - 1e-6:
                 _fail("wires %s of %s and %s of %s on %s come %.3f um close", first.name, first.net, second.name,
                       second.net, first.layer, apart)
+    tie = _box_polygon(tie_box(plan.pins[SUPPLY]))
+    for name, device in plan.devices.items():
+        if overlap(tie, _box_polygon(device.box)):
+            _fail("the substrate tie of %s lies on %s", SUPPLY, name)
+    for wire, shape in shapes:
+        if distance(tie, shape) < MIN_SPACE[TM2] - 1e-6:
+            _fail("the substrate tie of %s comes %.3f um close to wire %s", SUPPLY, distance(tie, shape), wire.name)
     recorded = {(crossing.under, crossing.over) for crossing in plan.crossings}
     if found != recorded:
         _fail("wires cross at %s, but the floorplan records %s", sorted(found), sorted(recorded))
@@ -839,6 +877,470 @@ def _check_mirror(plan, by_name, crossings):
                   wire.length, image.name, image.length)
 
 
+# layout
+
+# the least via area that holds one cut inside Magic's border
+VIA_AREA = {"via1": 0.2, "via2": 0.2, "via3": 0.2, "via4": 0.2, "via5": 0.62, "via6": 1.9}
+
+
+@dataclass(frozen=True)
+class Stack:
+    node: str
+    net: str
+    shapes: tuple       # (layer, box) in painting order: diffusion, metals, then via areas
+
+
+def tie_box(pin):
+    """The substrate tie under the vss pin: a TM2.a square standing on the pin's edge."""
+    return (round(pin.x - TIE / 2, 6), pin.y, round(pin.x + TIE / 2, 6), round(pin.y + TIE, 6))
+
+
+def _wire_end(plan, node):
+    """The wire that ends on a node, with the unit vector from the node into it."""
+    found = []
+    for wire in plan.wires:
+        if wire.start == node:
+            found.append((wire, wire.path[0], wire.path[1]))
+        if wire.end == node:
+            found.append((wire, wire.path[-1], wire.path[-2]))
+    if len(found) != 1:
+        _fail("%d wires end on %s, not one", len(found), node)
+    wire, a, b = found[0]
+    length = math.hypot(b[0] - a[0], b[1] - a[1])
+    return wire, ((b[0] - a[0]) / length, (b[1] - a[1]) / length), length
+
+
+def _reach(point, direction, depth, half):
+    """Box from a point along an axis by depth, half wide either side."""
+    (x, y), (dx, dy) = point, direction
+    if abs(dx) > 1e-9 and abs(dy) > 1e-9:
+        _fail("a stack at (%g, %g) sits on a diagonal wire", x, y)
+    ex, ey = x + dx * depth, y + dy * depth
+    if abs(dx) < 1e-9:
+        box = (x - half, min(y, ey), x + half, max(y, ey))
+    else:
+        box = (min(x, ex), y - half, max(x, ex), y + half)
+    return tuple(round(value, 6) for value in box)
+
+
+def pin_box(plan, name):
+    """The metal that carries a pin's label: the tie, or a square of the wire's width at its end."""
+    if name == SUPPLY:
+        return tie_box(plan.pins[name])
+    _, direction, _ = _wire_end(plan, name)
+    pin = plan.pins[name]
+    return _reach((pin.x, pin.y), direction, plan.wire_width, plan.wire_width / 2)
+
+
+def _stack(pads, bottom, top):
+    """Metals and via areas of a stack from pads {metal: box}, every metal from bottom to top."""
+    low, high = METALS.index(bottom), METALS.index(top)
+    shapes = [(metal, pads[metal]) for metal in METALS[low:high + 1]]
+    for index in range(low, high):
+        via = "via%d" % (index + 1)
+        a, b = pads[METALS[index]], pads[METALS[index + 1]]
+        inset = VIA_INSET[via]
+        area = tuple(round(value, 6) for value in (max(a[0], b[0]) + inset, max(a[1], b[1]) + inset,
+                                                   min(a[2], b[2]) - inset, min(a[3], b[3]) - inset))
+        if min(area[2] - area[0], area[3] - area[1]) < VIA_AREA[via] - 1e-6:
+            _fail("%s area %r between %s and %s holds no cut", via, area, METALS[index], METALS[index + 1])
+        shapes.append((via, area))
+    return tuple(shapes)
+
+
+def via_stacks(plan):
+    """Via stacks where a wire meets metal of another layer, and the substrate tie of vss.
+
+    A stack at a spiral lead or an rppd head reaches STACK_DEPTH along its wire, as wide as
+    the wire, and lies under it; a cap's top plate takes TopVia2 where the wire covers it; the
+    bottom plate's contact is the floorplan's square; a junction is its landing square.
+    """
+    half = plan.wire_width / 2
+    stacks = []
+    for key in sorted(plan.terminals):
+        terminal = plan.terminals[key]
+        wire, direction, length = _wire_end(plan, key)
+        if wire.layer == terminal.layer:
+            continue
+        name, _, part = key.partition(".")
+        device = plan.devices[name]
+        point = (terminal.x, terminal.y)
+
+        def placed(box):
+            return tuple(round(value, 6) for value in _box(device.x, device.y, device.rotation, device.mirror, box))
+
+        if device.kind in ("inductor2", "rppd"):
+            box = _reach(point, direction, STACK_DEPTH, half)
+            pads = {metal: box for metal in METALS}
+            if device.kind == "rppd":
+                # Metal2 runs on from the stack over the head
+                head = placed(rppd_footprint(*device.geometry).terminals[part][3])
+                pads["metal2"] = (box[0], min(box[1], head[1]), box[2], max(box[3], head[3]))
+            stacks.append(Stack(key, terminal.net, _stack(pads, terminal.layer, wire.layer)))
+        elif part == "top":
+            plate = placed(contacts(device.kind, device.geometry, plan.wire_width)["top"])
+            end = _reach(point, direction, length, half)
+            box = (max(end[0], plate[0]), max(end[1], plate[1]), min(end[2], plate[2]), min(end[3], plate[3]))
+            stacks.append(Stack(key, terminal.net, _stack({TM1: box, TM2: box}, TM1, TM2)))
+        else:
+            tab = placed(contacts(device.kind, device.geometry, plan.wire_width)["bottom"])
+            square = (terminal.x - half, terminal.y - half, terminal.x + half, terminal.y + half)
+            pads = {"metal5": tab, TM1: tuple(round(value, 6) for value in square),
+                    TM2: _reach(point, direction, half, half)}
+            stacks.append(Stack(key, terminal.net, _stack(pads, "metal5", TM2)))
+
+    for node, squares in sorted(_junction_landings(plan).items()):
+        layers = sorted(squares, key=METALS.index)
+        box = squares[layers[0]]
+        pads = {metal: box for metal in METALS}
+        stacks.append(Stack(node, node.partition(".")[0], _stack(pads, layers[0], layers[-1])))
+
+    box = tie_box(plan.pins[SUPPLY])
+
+    def inset(size):
+        return tuple(round(value, 6) for value in (box[0] + size, box[1] + size, box[2] - size, box[3] - size))
+
+    shapes = (("psd", inset(TIE_DIFFUSION_INSET)), ("psc", inset(TIE_CONTACT_INSET)))
+    stacks.append(Stack(SUPPLY, SUPPLY, shapes + _stack({metal: box for metal in METALS}, "metal1", TM2)))
+    return stacks
+
+
+# Magic's cut arrays of the kit (its GDS output rules: border, cut and separation in um) and the
+# resistance of one cut in the kit's first extraction style (ohm)
+CUTS = {"via1": (0.005, 0.19, 0.22), "via2": (0.005, 0.19, 0.22), "via3": (0.005, 0.19, 0.22),
+        "via4": (0.005, 0.19, 0.22), "via5": (0.1, 0.42, 0.42), "via6": (0.5, 0.9, 1.06)}
+CUT_RESISTANCE = {"via1": 9.0, "via2": 9.0, "via3": 9.0, "via4": 9.0, "via5": 2.2, "via6": 1.1}
+
+
+def cut_count(via, box):
+    """The cuts that Magic's squares rule puts in a via area, without its alignment to a global grid."""
+    border, size, separation = CUTS[via]
+
+    def along(length):
+        return max(0, int(math.floor((length - 2 * border + separation) / (size + separation) + 1e-9)))
+
+    return along(box[2] - box[0]) * along(box[3] - box[1])
+
+
+def stack_resistance(stack):
+    """Series resistance (ohm) of a stack's via layers, each layer's cuts in parallel."""
+    total = 0.0
+    for layer, box in stack.shapes:
+        if layer in CUTS:
+            cuts = cut_count(layer, box)
+            if cuts < 1:
+                _fail("%s of stack %s holds no cut", layer, stack.node)
+            total += CUT_RESISTANCE[layer] / cuts
+    return total
+
+
+# The capacitance of a stack's metals, from the kit's Magic extraction rules (first style): area and
+# perimeter capacitance to the substrate (aF/um2, aF/um), and the sidewall capacitance between facing
+# edges of one metal, value / (separation + offset) in aF/um
+MAGIC_CAPACITANCE = {
+    "metal1": (35.015, 39.585, 28.735, -0.057), "metal2": (18.180, 34.798, 40.981, -0.033),
+    "metal3": (11.994, 31.352, 37.679, -0.045), "metal4": (8.948, 29.083, 49.526, 0.004),
+    "metal5": (7.136, 27.527, 53.129, 0.021), "metal6": (5.649, 37.383, 162.172, 0.343),
+    "metal7": (3.233, 31.175, 227.323, 1.893)}
+
+
+def _metals(stack):
+    return [(layer, box) for layer, box in stack.shapes if layer in MAGIC_CAPACITANCE]
+
+
+def stack_capacitance(stack):
+    """Capacitance (F) of a stack's metals to the substrate, beyond the wire on its top metal: the area of its
+    lowest metal and the perimeter of every metal below the top, each with Magic's coefficients. Upper metals
+    stand over the lowest one and add no area of their own."""
+    metals = _metals(stack)
+    if len(metals) < 2:
+        return 0.0
+    lowest, box = metals[0]
+    total = MAGIC_CAPACITANCE[lowest][0] * (box[2] - box[0]) * (box[3] - box[1])
+    for layer, box in metals[:-1]:
+        total += MAGIC_CAPACITANCE[layer][1] * 2 * ((box[2] - box[0]) + (box[3] - box[1]))
+    return total * 1e-18
+
+
+def head_capacitance(w, l):
+    """Capacitance (F) of an rppd head's Metal1 to the substrate: the head of rppd_footprint, with Magic's
+    coefficients. The poly under it is the kit model's."""
+    _, _, _, (left, bottom, right, top) = rppd_footprint(w, l).terminals["1"]
+    area, perimeter = MAGIC_CAPACITANCE["metal1"][:2]
+    return (area * (right - left) * (top - bottom) + perimeter * 2 * ((right - left) + (top - bottom))) * 1e-18
+
+
+def facing_capacitance(first, second):
+    """Sidewall capacitance (F) between the metals of two stacks that face each other across a gap along one axis,
+    on each metal that both hold, over the length they share."""
+    total = 0.0
+    other = dict(_metals(second))
+    for layer, a in _metals(first):
+        b = other.get(layer)
+        if b is None:
+            continue
+        sidewall, offset = MAGIC_CAPACITANCE[layer][2:]
+        for gap, shared in ((max(b[1] - a[3], a[1] - b[3]), min(a[2], b[2]) - max(a[0], b[0])),
+                            (max(b[0] - a[2], a[0] - b[2]), min(a[3], b[3]) - max(a[1], b[1]))):
+            if gap > 0 and shared > 0:
+                total += sidewall * shared / (gap + offset)
+    return total * 1e-18
+
+
+def rppd_head_facing(w, l):
+    """Sidewall capacitance (F) between the two Metal1 heads of an rppd, across its body."""
+    _, _, _, one = rppd_footprint(w, l).terminals["1"]
+    _, _, _, two = rppd_footprint(w, l).terminals["2"]
+    sidewall, offset = MAGIC_CAPACITANCE["metal1"][2:]
+    gap = max(one[1] - two[3], two[1] - one[3])
+    return sidewall * (one[2] - one[0]) / (gap + offset) * 1e-18
+
+
+def terminal_capacitance(plan):
+    """({terminal: capacitance to the substrate}, {rppd: capacitance between its terminals}) in F, of the via
+    stacks and the rppd heads that the wire model leaves out."""
+    stacks = {stack.node: stack for stack in via_stacks(plan)}
+    to_ground = {key: stack_capacitance(stacks[key]) if key in stacks else 0.0 for key in plan.terminals}
+    across = {}
+    for name, device in plan.devices.items():
+        if device.kind != "rppd":
+            continue
+        w, l = device.geometry
+        to_ground[name + ".1"] += head_capacitance(w, l)
+        to_ground[name + ".2"] += head_capacitance(w, l)
+        across[name] = rppd_head_facing(w, l)
+        if name + ".1" in stacks and name + ".2" in stacks:
+            across[name] += facing_capacitance(stacks[name + ".1"], stacks[name + ".2"])
+    return to_ground, across
+
+
+# An rppd head as the kit's generator draws it: Metal1 and Metal2 strips along its width, joined by a row
+# of Via1 cuts at a 0.41 um pitch, over a row of poly contacts. The contacts are in the kit model's head
+# resistance; the Via1 row and the strips that carry the head's current to the stack are not.
+HEAD_M1_HEIGHT, HEAD_M2_HEIGHT = 0.28, 0.55
+HEAD_VIA1_PITCH = 0.41
+SHEET = {"metal1": 0.110, "metal2": 0.088}      # ohm a square, Magic's first style
+
+
+def head_via1_count(w):
+    """The Via1 cuts in one head of an rppd w um wide (the kit generator's row, as counted in our layout)."""
+    return int(math.floor((w - 2 * RPPD_HEAD_INSET + CUTS["via1"][2]) / HEAD_VIA1_PITCH + 1e-9))
+
+
+def head_resistance(w, stack_width):
+    """Resistance (ohm) from an rppd head to the stack on it: the Via1 row, and the Metal1 and Metal2 strips
+    in parallel from the parts of the head beside a stack stack_width um wide, each part fed evenly along
+    its length (a third of the strip's resistance), the two sides in parallel."""
+    cuts = head_via1_count(w)
+    if cuts < 1:
+        _fail("an rppd %g um wide has no Via1 in its head", w)
+    side = max(0.0, (w - 2 * RPPD_HEAD_INSET - stack_width) / 2)
+    per_um = 1 / (HEAD_M1_HEIGHT / SHEET["metal1"] + HEAD_M2_HEIGHT / SHEET["metal2"])
+    return CUT_RESISTANCE["via1"] / cuts + per_um * side / 3 / 2
+
+
+def junction_stack_resistance(plan):
+    """The via resistance (ohm) of every junction where wires change metal, {"q1_p.v1": ohm, ...}."""
+    found = {}
+    for stack in via_stacks(plan):
+        if stack.node in plan.junctions:
+            found[stack.node] = stack_resistance(stack)
+    return found
+
+
+def terminal_stack_resistance(plan):
+    """The via resistance in series with each device terminal, {"RP.1": ohm, ...}, with an rppd head's own
+    Via1 row and strips; a terminal on its wire's own metal has none."""
+    found = {key: 0.0 for key in plan.terminals}
+    for stack in via_stacks(plan):
+        if stack.node in found:
+            found[stack.node] = stack_resistance(stack)
+            name = stack.node.partition(".")[0]
+            if plan.devices[name].kind == "rppd":
+                found[stack.node] += head_resistance(plan.devices[name].geometry[0], plan.wire_width)
+    return found
+
+
+def _junction_landings(plan):
+    """Landing squares by metal at every junction of wires on two metals."""
+    half = plan.wire_width / 2
+    layers = {}
+    for wire in plan.wires:
+        for node in (wire.start, wire.end):
+            if node in plan.junctions:
+                layers.setdefault(node, set()).add(wire.layer)
+    found = {}
+    for node, metals in layers.items():
+        if len(metals) > 1:
+            x, y = plan.junctions[node]
+            square = tuple(round(value, 6) for value in (x - half, y - half, x + half, y + half))
+            found[node] = {metal: square for metal in metals}
+    return found
+
+
+def guard_strap(plan):
+    """Metal1 from the bottom of every rppd guard ring to the vss tie: a bus, drops and a riser."""
+    strips = []
+    for name in sorted(plan.devices):
+        device = plan.devices[name]
+        if device.kind != "rppd":
+            continue
+        w, l = device.geometry
+        strip = (-(w / 2 + RING_SIDE[1]), -(l / 2 + RING_END[1]), w / 2 + RING_SIDE[1], -(l / 2 + RING_END[0]))
+        strips.append(_box(device.x, device.y, device.rotation, device.mirror, strip))
+    top = min(strip[3] for strip in strips)
+    bus = (min(strip[0] for strip in strips), top - STRAP_WIDTH, max(strip[2] for strip in strips), top)
+    boxes = [bus]
+    for strip in strips:
+        if strip[3] > top + 1e-9:
+            centre = (strip[0] + strip[2]) / 2
+            boxes.append((centre - STRAP_WIDTH / 2, top, centre + STRAP_WIDTH / 2, strip[3]))
+    tie = tie_box(plan.pins[SUPPLY])
+    if bus[1] <= tie[3] + 1e-9:
+        _fail("the guard rings' bus at %g um does not clear the vss tie, whose top is at %g um", bus[1], tie[3])
+    centre = (tie[0] + tie[2]) / 2
+    boxes.append((centre - STRAP_WIDTH / 2, tie[3], centre + STRAP_WIDTH / 2, bus[1]))
+    return [tuple(round(value, 6) for value in box) for box in boxes]
+
+
+def grid_shapes(wire, landings=()):
+    """The polygons of wire_shapes on the 5 nm grid; a diagonal's corners move outward onto it."""
+    half = wire.width / 2
+    shapes = []
+    last = len(wire.path) - 2
+    for index, (a, b) in enumerate(zip(wire.path, wire.path[1:])):
+        dx, dy = b[0] - a[0], b[1] - a[1]
+        sx = (dx > 1e-9) - (dx < -1e-9)
+        sy = (dy > 1e-9) - (dy < -1e-9)
+        step = up(half / ROOT2) if sx and sy else half
+        before = step if index > 0 else 0.0
+        after = step if index < last else 0.0
+        start = (a[0] - sx * before, a[1] - sy * before)
+        end = (b[0] + sx * after, b[1] + sy * after)
+        nx, ny = -sy * step, sx * step
+        shapes.append(((start[0] + nx, start[1] + ny), (end[0] + nx, end[1] + ny), (end[0] - nx, end[1] - ny),
+                       (start[0] - nx, start[1] - ny)))
+    for x, y in landings:
+        shapes.append(((x - half, y - half), (x + half, y - half), (x + half, y + half), (x - half, y + half)))
+    result = []
+    for shape in shapes:
+        points = tuple((round(x, 6), round(y, 6)) for x, y in shape)
+        for value in (v for point in points for v in point):
+            if abs(value / GRID - round(value / GRID)) > 1e-6:
+                _fail("wire %s has a corner at %g um, off the %g um grid", wire.name, value, GRID)
+        result.append(points)
+    return result
+
+
+def _number_text(value):
+    text = ("%.6f" % value).rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def _tcl_list(values):
+    return "{%s}" % " ".join(values)
+
+
+def _tcl_box(box):
+    return _tcl_list(_number_text(value) for value in box)
+
+
+def write_tcl(plan, path):
+    """Write a floorplan as a Tcl file of arrays for layout/qaf.tcl, in um."""
+    check(plan)
+    squares = landings(plan)
+    lines = ["# generated by boa_phase.floorplan.write_tcl; the qaf floorplan for layout/qaf.tcl, in um",
+             "set box %s" % _tcl_box(plan.box),
+             "set wire_width %s" % _number_text(plan.wire_width),
+             "set area %s" % _number_text(plan.area)]
+
+    # devices
+    lines.append("set devices %s" % _tcl_list(plan.devices))
+    for name, device in plan.devices.items():
+        keys = {"inductor2": ("w", "s", "d", "nr_r"), "rppd": ("w", "l"), "cap_cmim": ("w", "l")}[device.kind]
+        fields = ["kind", device.kind, "x", _number_text(device.x), "y", _number_text(device.y),
+                  "rotation", str(device.rotation), "mirror", str(int(device.mirror)), "box", _tcl_box(device.box)]
+        for key, value in zip(keys, device.geometry):
+            fields += [key, _number_text(value)]
+        lines.append("set device(%s) %s" % (name, _tcl_list(fields)))
+    for name, terminal in plan.terminals.items():
+        lines.append("set terminal(%s) %s" % (name, _tcl_list(["net", terminal.net, "x", _number_text(terminal.x),
+                                                                "y", _number_text(terminal.y), "layer",
+                                                                terminal.layer])))
+
+    # wires
+    lines.append("set wires %s" % _tcl_list(wire.name for wire in plan.wires))
+    for wire in plan.wires:
+        path_text = _tcl_list(_tcl_box(point) for point in wire.path)
+        shapes = _tcl_list(_tcl_list(_number_text(v) for point in shape for v in point)
+                           for shape in grid_shapes(wire, squares[wire.name]))
+        lines.append("set wire(%s) %s" % (wire.name, _tcl_list(
+            ["net", wire.net, "layer", wire.layer, "width", _number_text(wire.width), "length",
+             _number_text(wire.length), "path", path_text, "shapes", shapes])))
+    lines.append("set crossings %s" % _tcl_list(
+        _tcl_list(["under", crossing.under, "over", crossing.over, "x", _number_text(crossing.x), "y",
+                   _number_text(crossing.y)]) for crossing in plan.crossings))
+
+    # stacks, strap and pins
+    stacks = via_stacks(plan)
+    lines.append("set stacks %s" % _tcl_list(stack.node for stack in stacks))
+    for stack in stacks:
+        shapes = _tcl_list(_tcl_list([layer] + [_number_text(v) for v in box]) for layer, box in stack.shapes)
+        lines.append("set stack(%s) %s" % (stack.node, _tcl_list(["net", stack.net, "shapes", shapes])))
+    lines.append("set strap %s" % _tcl_list(_tcl_box(box) for box in guard_strap(plan)))
+    lines.append("set pins %s" % _tcl_list(PINS + (SUPPLY,)))
+    for name in PINS + (SUPPLY,):
+        pin = plan.pins[name]
+        lines.append("set pin(%s) %s" % (name, _tcl_list(["x", _number_text(pin.x), "y", _number_text(pin.y),
+                                                          "layer", pin.layer, "box", _tcl_box(pin_box(plan, name))])))
+    with open(path, "w") as out:
+        out.write("\n".join(lines) + "\n")
+
+
+# the qaf block's sizing file
+
+def sizing_geometry(path):
+    """The floorplan's geometry dict from the [geometry] tables of a sizing file, as its schematic draws them."""
+    from boa_phase import block, schematic
+
+    tables = schematic.read_sizing(path).geometry
+    geometry = {}
+    for element, value in block.SPIRALS.items():
+        table = tables[value]
+        geometry[element] = (table["w"], table["s"], table["d"], int(table["nr_r"]))
+    for element, value in list(block.RESISTORS.items()) + list(block.CAPACITORS.items()):
+        geometry[element] = (tables[value]["w"], tables[value]["l"])
+    return geometry
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog="python -m boa_phase.floorplan",
+                                     description="The qaf floorplan of a sizing file, for the layout.")
+    parser.add_argument("sizing")
+    parser.add_argument("--tcl", help="write the floorplan as Tcl for layout/qaf.tcl")
+    parser.add_argument("--spiral", choices=("LP", "LN"), help="print the KLayout arguments of one spiral's PCell")
+    parser.add_argument("--figure", help="draw the floorplan into a PNG file")
+    options = parser.parse_args(argv)
+    try:
+        geometry = sizing_geometry(options.sizing)
+        plan = place(geometry)
+        check(plan)
+        if options.tcl:
+            write_tcl(plan, options.tcl)
+        if options.figure:
+            figure(plan, options.figure)
+    except (ValueError, KeyError, OSError) as error:
+        print("floorplan: %s: %s" % (options.sizing, error), file=sys.stderr)
+        return 1
+    if options.spiral:
+        w, s, d, turns = geometry[options.spiral]
+        print("-rd w=%su -rd s=%su -rd d=%su -rd nr=%d" % (_number_text(w), _number_text(s), _number_text(d), turns))
+    return 0
+
+
 # picture
 
 LAYER_COLOURS = {TM2: "tab:blue", TM1: "tab:red"}
@@ -875,9 +1377,9 @@ def figure(floorplan, path):
         axes.add_patch(Rectangle((box[0], box[1]), box[2] - box[0], box[3] - box[1], facecolor="wheat",
                                  edgecolor="black", linewidth=0.6))
         axes.text((box[0] + box[2]) / 2, (box[1] + box[3]) / 2, name, ha="center", va="center", fontsize=7)
-    landings = _landings(floorplan)
+    squares = landings(floorplan)
     for wire in floorplan.wires:
-        for shape in wire_shapes(wire, landings[wire.name]):
+        for shape in wire_shapes(wire, squares[wire.name]):
             axes.add_patch(Polygon(shape, facecolor=LAYER_COLOURS[wire.layer], alpha=0.45, edgecolor="none"))
     for pin in floorplan.pins.values():
         axes.plot(pin.x, pin.y, "k^")
@@ -891,3 +1393,7 @@ def figure(floorplan, path):
                    % (floorplan.width, floorplan.height, floorplan.area))
     axes.figure.savefig(path, dpi=150)
     plt.close(axes.figure)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -77,6 +77,32 @@ def minimum_diameter(width, space, turns):
     return grid_fix((cross * 2 + 2 * space + 4 * width) * (1 + ROOT2))
 
 
+# TV2.c of the kit's layout rules: TopMetal1 encloses TopVia2 by 0.5 um
+TOPVIA2_ENCLOSURE = 0.5
+# the PCell draws the mirrored half of each crossover via array two grid steps off its own centring
+CROSSOVER_SHIFT = 0.02
+
+
+def crossover_enclosure(width):
+    """The least TopMetal1 enclosure (um) of a TopVia2 in the crossover via arrays that the PCell draws
+    for two turns or more, for w in um.
+
+    The PCell puts n = round((w + 0.06)/1.96 - 0.5) vias of 0.9 um at a pitch of 1.96 um across the
+    width and centres them with 0.5 + (w - 1.96 n + 0.06)/2 um on each side, then draws the mirrored
+    array 0.02 um towards one edge. Where the centring leaves less than 0.02 um to spare, the mirrored
+    vias stand closer than 0.5 um to the edge and the kit's DRC deck flags TV2.c and TV2.d: in 0.1 um
+    steps from 2 to 16 um that is w = 7.8 and 11.7 (a scan of the PCell through the kit's deck).
+    """
+    w = grid_fix(width / 2 + 1e-9) * 2          # the PCell's own GridFix of w/2, as it draws it
+    vias = round((w + 0.06) / 1.96 - 0.5)
+    return round(TOPVIA2_ENCLOSURE + (w - 1.96 * vias + 0.06) / 2 - CROSSOVER_SHIFT, 9)
+
+
+def crossover_clean(width, turns):
+    """True where the PCell's crossover vias keep TV2.c (always for one turn, which has no crossover)."""
+    return turns < 2 or crossover_enclosure(width) >= TOPVIA2_ENCLOSURE
+
+
 def _length(name, value):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise ValueError("%s=%r is not a length in metres" % (name, value))
@@ -100,6 +126,9 @@ def check_geometry(w, s, d, nr_r):
     if d * 1e6 < d_min - TOLERANCE:
         raise ValueError("d=%gu is below the PCell's minimum inner diameter %gu for w=%gu s=%gu nr_r=%d"
                          % (d * 1e6, d_min, w * 1e6, s * 1e6, nr_r))
+    if not crossover_clean(w * 1e6, int(nr_r)):
+        raise ValueError("w=%gu with nr_r=%d: the PCell's crossover vias are enclosed by %.2fu of TopMetal1, "
+                         "below TV2.c's %gu" % (w * 1e6, nr_r, crossover_enclosure(w * 1e6), TOPVIA2_ENCLOSURE))
 
 
 def skin_factor(sheet, thickness, frequency=SKIN_FREQUENCY):

@@ -45,6 +45,15 @@ def plot_errors(evaluated, freqs, load, path):
     figure.savefig(path, dpi=110)
 
 
+def bounds_sentence(values):
+    """Which search variables lie within 1 % of a bound of the block's search."""
+    bounds = [name for name, scale, low, high in block.VARIABLES
+              if scale != "whole" and min(abs(values[name] / low - 1), abs(values[name] / high - 1)) < 0.01]
+    if bounds:
+        return "Search variables within 1 %% of a bound of the search: %s." % ", ".join(bounds)
+    return "No search variable lies within 1 % of a bound of the search."
+
+
 def block_sizing(sized, path, command, folder):
     """runs/qaf-sizing.md from a block sizing, with its front and error plots beside it."""
     path = Path(path)
@@ -66,7 +75,8 @@ def block_sizing(sized, path, command, folder):
         "",
         "The block is ring_hybrid on the kit's devices: two inductor2 spirals with our model, rppd for R and Raux, "
         "cap_cmim for C1 and C2. Every candidate was drawn by the floorplan, its wires added as R and L with their "
-        "capacitance and the overlap where two of them cross, every inductance coupled to every other by the partial "
+        "capacitance and the overlap where two of them cross, the via stacks and rppd heads at the device terminals "
+        "with their resistance in series and their capacitance to the substrate and across each rppd, every inductance coupled to every other by the partial "
         "inductances of the drawn segments of the wires and the spirals, and every device taken at its equivalent "
         "at each of %d corners: the specification's nine, the same nine with the metal's resistance (spirals and "
         "wires) halved, and the wires' inductance 20 %% low and high at typical. The search ran %d evaluations with "
@@ -97,15 +107,11 @@ def block_sizing(sized, path, command, folder):
         gw, gl = (array[0] for array in shared[name])
         lines.append("| %s (%s) | cap_cmim | w %g, l %g | %.1f fF, bottom plate %.2f fF |"
                      % (element, name, gw, gl, typical["C_" + element] * 1e15, typical["CB_" + element] * 1e15))
-    bounds = [name for name, scale, low, high in block.VARIABLES
-              if scale != "whole" and min(abs(evaluated.point.values[name] / low - 1),
-                                                        abs(evaluated.point.values[name] / high - 1)) < 0.01]
     lines += [
         "",
         "The floorplan's area is %.0f um2 (%.0f um2 below the limit) and the spirals couple with k = %.4f. %s"
         % (w["area_um2"], SPEC_AREA - w["area_um2"], evaluated.k,
-           "Search variables within 1 % of a bound of the search: %s." % ", ".join(bounds) if bounds else
-           "No search variable lies within 1 % of a bound of the search."),
+           bounds_sentence(evaluated.point.values)),
         "",
         "## Figures at every corner",
         "",
@@ -185,6 +191,7 @@ def block_sizing(sized, path, command, folder):
                                            sized.kit["gain_error"], sized.kit["gain_mean"]),
         "",
         "Not in this sizing: mismatch (the Monte Carlo runs in the sign-off), the capacitance between wires that run "
-        "side by side, and the via stacks at the terminals.",
+        "side by side, the inductance of the via stacks' vertical runs, and the poly contacts' resistance, which the "
+        "kit's rppd model holds in its heads.",
     ]
     path.write_text("\n".join(lines) + "\n")

@@ -1,0 +1,271 @@
+"""Our own simulation of an extracted netlist of qaf against the specification's rows.
+
+It runs the block's ac bench on a netlist at every corner of the locked limits file,
+and the Monte Carlo row with the kit's mismatch libraries and fixed seeds, the way the
+sign-off runs its benches, and judges each row against its limit. It stands in where
+the command cannot take the netlist (the one with the wires' inductance and coupling).
+
+    python -m boa_phase.resim NETLIST [--out runs/FILE.md] [--samples 40]
+    python -m boa_phase.resim NETLIST --crossings [--out runs/FILE.md]
+
+A binding row that is missed fails the run unless signoff/pending holds it as boa:resim:ROW,
+and a row held there that is met fails it too, so that the list stays true. The crossings are
+a study run once outside CI: they print their verdicts and always exit 0 once they ran.
+
+With --crossings it runs the ac bench once at every crossing that the specification's ranges
+allow rather than at its corners: each res corner against each cap corner, at -40, 27 and 125 C
+(27 points, the nine corners among them). The block has no transistor and one supply, so process
+and supply add no crossing.
+"""
+import argparse
+import concurrent.futures
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+
+LIMITS = Path("signoff/qaf.limits.toml")
+PENDING = Path("signoff/pending")
+PENDING_PREFIX = "boa:resim:"
+BENCH = Path("benches/qaf_ac.sp")
+MODEL = Path("models/sg13g2_spiral.lib")
+FIGURES = ("phase_error_deg", "gain_error", "gain_mean")
+FOLDER = Path("build/resim")
+
+
+def specification(path=LIMITS):
+    """The corners and the rows on the ac bench of the limits file."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError("%s: %s" % (path, error))
+    corners = {c["name"]: c for c in data.get("corner", [])}
+    rows = [row for row in data.get("spec", []) if str(row.get("figure", "")).startswith("ac.")]
+    if not corners or not rows:
+        raise ValueError("%s holds no corner or no row on the ac bench" % path)
+    return corners, rows
+
+
+PAIRINGS = ("bcs", "typ", "wcs")
+
+
+def crossing_corners(temperatures=(-40.0, 27.0, 125.0)):
+    """Every res corner against every cap corner at every temperature, by name."""
+    corners = {}
+    for res in PAIRINGS:
+        for cap in PAIRINGS:
+            for temp in temperatures:
+                corners["res_%s_cap_%s_%g" % (res, cap, temp)] = dict(res=res, cap=cap, temp=temp)
+    return corners
+
+
+def crossings(netlist, folder=FOLDER, workers=None, limits=LIMITS):
+    """Figures at every crossing, and the rows without samples judged over them."""
+    _, rows = specification(limits)
+    if not Path(netlist).is_file():
+        raise spice.SpiceError("no netlist %s" % netlist)
+    corners = crossing_corners()
+    jobs = [(deck(netlist, corner), Path(folder) / ("crossing_" + name)) for name, corner in corners.items()]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(_run, jobs))
+    nominal = dict(zip(corners, results))
+    return nominal, [row for row in rows if not row.get("samples")]
+
+
+def deck(netlist, corner, seed=None):
+    """The ac bench with its models, the corner's temperature and, for a sample, the mismatch libraries."""
+    models = spice.kit_models()
+    suffix = "_mismatch" if seed is not None else ""
+    res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
+    body = BENCH.read_text().splitlines()
+    header = [".lib %s/cornerRES.lib res_%s%s" % (models, res, suffix),
+              ".lib %s/cornerCAP.lib cap_%s%s" % (models, cap, suffix),
+              ".include %s" % MODEL.resolve(), ".include %s" % Path(netlist).resolve(),
+              ".temp %g" % float(corner["temp"])]
+    if seed is not None:
+        # the kit draws its mismatch while the circuit is parsed, so the seed is an option read before that
+        # (a setseed in a control block comes too late and the draws follow the clock)
+        header = [".options seed=%d" % seed] + header
+    return "\n".join(body[:1] + header + body[1:]) + "\n"
+
+
+def _run(job):
+    text, folder = job
+    output = spice.run(text, folder)
+    return spice.printed(output, FIGURES, folder)
+
+
+def simulate(netlist, samples=40, seed=1, folder=FOLDER, workers=None, limits=LIMITS):
+    """Figures at every corner, and of every mismatch sample at the Monte Carlo row's corners."""
+    corners, rows = specification(limits)
+    if not Path(netlist).is_file():
+        raise spice.SpiceError("no netlist %s" % netlist)
+    jobs, keys = [], []
+    for name, corner in corners.items():
+        jobs.append((deck(netlist, corner), Path(folder) / name))
+        keys.append((name, None))
+    mc_rows = [row for row in rows if row.get("samples")]
+    mc_corners = sorted({c for row in mc_rows for c in row.get("corners", ["typical"])}, key=list(corners).index)
+    for name in mc_corners:
+        for sample in range(samples):
+            jobs.append((deck(netlist, corners[name], seed + sample), Path(folder) / ("%s_mc%03d" % (name, sample))))
+            keys.append((name, sample))
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(_run, jobs))
+    nominal, mismatch = {}, {}
+    for (name, sample), figures in zip(keys, results):
+        if sample is None:
+            nominal[name] = figures
+        else:
+            mismatch.setdefault(name, []).append(figures)
+    return nominal, mismatch, rows
+
+
+def statistic(values, kind):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2:
+        raise ValueError("a statistic needs at least two samples")
+    if kind == "3sigma":
+        return float(values.mean() + 3 * values.std(ddof=1))
+    if kind == "mean":
+        return float(values.mean())
+    raise ValueError("unknown statistic %r" % kind)
+
+
+def judge(nominal, mismatch, rows):
+    """(row name, worst figure, where, limit text, met, stretch) for every row."""
+    verdicts = []
+    for row in rows:
+        figure = row["figure"].split(".", 1)[1]
+        if row.get("samples"):
+            per_corner = {name: statistic([s[figure] for s in mismatch[name]], row.get("statistic", "3sigma"))
+                          for name in row.get("corners", ["typical"])}
+        else:
+            per_corner = {name: values[figure] for name, values in nominal.items()}
+        if "max" in row:
+            where = max(per_corner, key=per_corner.get)
+            value, met, limit = per_corner[where], per_corner[where] <= row["max"], "at most %g" % row["max"]
+        else:
+            where = min(per_corner, key=per_corner.get)
+            value, met, limit = per_corner[where], per_corner[where] >= row["min"], "at least %g" % row["min"]
+        verdicts.append((row["name"], value, where, limit, bool(met), bool(row.get("stretch"))))
+    return verdicts
+
+
+def report(netlist, nominal, mismatch, verdicts, samples, seed, command):
+    lines = ["<!-- Generated by `%s`; rerun it rather than editing this file. -->" % command,
+             "# qaf after extraction, with the wires, in our own simulation",
+             "",
+             "benches/qaf_ac.sp on %s at every corner of the locked specification, with the kit's models, our spiral "
+             "model and the corner's temperature, and the Monte Carlo row with %d samples at each of its corners "
+             "(the kit's mismatch libraries, ngspice seeds %d to %d). The command cannot take this netlist (see "
+             "signoff/pending), so this run stands in for its spec check." % (netlist, samples, seed, seed + samples - 1),
+             "",
+             "| row | worst | where | limit | verdict |",
+             "|---|---|---|---|---|"]
+    for name, value, where, limit, met, stretch in verdicts:
+        lines.append("| %s%s | %.4g | %s | %s | %s |" % (name, " (stretch)" if stretch else "", value, where, limit,
+                                                         "met" if met else "MISSED"))
+    lines += ["", "| corner | phase error (deg) | gain error | mean gain |", "|---|---|---|---|"]
+    for name, values in nominal.items():
+        lines.append("| %s | %.3f | %.4f | %.4f |" % (name, values["phase_error_deg"], values["gain_error"],
+                                                     values["gain_mean"]))
+    return "\n".join(lines) + "\n"
+
+
+def crossing_report(netlist, nominal, verdicts, command):
+    lines = ["<!-- Generated by `%s`; rerun it rather than editing this file. -->" % command,
+             "# qaf at the crossings of the specification's ranges",
+             "",
+             "benches/qaf_ac.sp on %s, run once outside CI at each res corner against each cap corner at -40, 27 and "
+             "125 C (27 crossings, the nine corners of the specification among them), with the kit's models and our "
+             "spiral model. The block has no transistor and one supply, so process and supply add no crossing. The "
+             "Monte Carlo row is not run here." % netlist,
+             "",
+             "| row | worst | where | limit | verdict |",
+             "|---|---|---|---|---|"]
+    for name, value, where, limit, met, stretch in verdicts:
+        lines.append("| %s%s | %.4g | %s | %s | %s |" % (name, " (stretch)" if stretch else "", value, where, limit,
+                                                         "met" if met else "MISSED"))
+    lines += ["", "| crossing | phase error (deg) | gain error | mean gain |", "|---|---|---|---|"]
+    for name, values in nominal.items():
+        lines.append("| %s | %.3f | %.4f | %.4f |" % (name, values["phase_error_deg"], values["gain_error"],
+                                                     values["gain_mean"]))
+    return "\n".join(lines) + "\n"
+
+
+def pending_rows(path=PENDING):
+    """Names of the rows that signoff/pending holds open for this re-simulation (keys boa:resim:ROW)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError("%s: %s" % (path, error))
+    rows = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith(PENDING_PREFIX):
+            rows.add(words[0][len(PENDING_PREFIX):])
+    return rows
+
+
+def verdict(verdicts, pending):
+    """The binding rows that fail the run: missed and not pending, or pending and met (a stale row)."""
+    names = {name for name, *_ in verdicts}
+    unknown = sorted(pending - names)
+    failed = ["%s: pending but no such row" % name for name in unknown]
+    for name, value, where, limit, met, stretch in verdicts:
+        if stretch:
+            continue
+        if not met and name not in pending:
+            failed.append("%s: %.4g at %s, %s" % (name, value, where, limit))
+        if met and name in pending:
+            failed.append("%s: met with %.4g, so its pending row must go" % (name, value))
+    return failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m boa_phase.resim", description=__doc__.splitlines()[0])
+    parser.add_argument("netlist")
+    parser.add_argument("--out")
+    parser.add_argument("--samples", type=int, default=40)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--crossings", action="store_true")
+    parser.add_argument("--pending", default=str(PENDING))
+    arguments = parser.parse_args(argv)
+    argv = sys.argv[1:] if argv is None else list(argv)
+    command = " ".join(["python -m boa_phase.resim"] + argv)
+    try:
+        if arguments.crossings:
+            nominal, rows = crossings(arguments.netlist)
+            verdicts = judge(nominal, {}, rows)
+        else:
+            nominal, mismatch, rows = simulate(arguments.netlist, arguments.samples, arguments.seed)
+            verdicts = judge(nominal, mismatch, rows)
+    except (spice.SpiceError, ValueError, KeyError) as error:
+        sys.stderr.write("resim: %s\n" % error)
+        return 1
+    if arguments.crossings:
+        text = crossing_report(arguments.netlist, nominal, verdicts, command)
+    else:
+        text = report(arguments.netlist, nominal, mismatch, verdicts, arguments.samples, arguments.seed, command)
+    sys.stdout.write(text)
+    if arguments.out:
+        Path(arguments.out).write_text(text)
+    if arguments.crossings:
+        return 0
+    try:
+        failed = verdict(verdicts, pending_rows(arguments.pending))
+    except ValueError as error:
+        sys.stderr.write("resim: %s\n" % error)
+        return 1
+    for line in failed:
+        sys.stderr.write("resim: %s\n" % line)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,164 @@
+import json
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from boa_phase.inductor import element_values
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "pex" / "wired"
+sys.path.insert(0, str(ROOT / "layout"))
+import pex_wired  # noqa: E402
+
+SPIRAL = element_values(8e-6, 2.1e-6, 66e-6, 1)
+
+
+@pytest.fixture
+def case(tmp_path):
+    folder = tmp_path / "wired"
+    shutil.copytree(CASE, folder)
+    return folder
+
+
+def build(folder):
+    return pex_wired.build("pair", str(folder / "schematic.spice"), str(folder / "extracted.spice"),
+                           str(folder / "drawn.json"))
+
+
+def elements(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "RLCKX" and not words[0].startswith("*"):
+            found[words[0]] = words[1:]
+    return found
+
+
+def set_matrix(folder, changes):
+    path = folder / "drawn.json"
+    result = json.loads(path.read_text())
+    for (i, j), value in changes.items():
+        result["matrix"][i][j] = value
+    path.write_text(json.dumps(result))
+
+
+def test_devices_sit_on_the_ends_of_their_wires(case):
+    found = elements(build(case))
+    # the extracted rppd has its ends the other way round from the schematic
+    assert found["X1"][:3] == ["out_R1_2", "mid_R1_1", "vss"]
+    assert found["X0"][:2] == ["mid_C1_top", "vss"]
+
+
+def test_each_wire_runs_from_its_start_to_its_end(case):
+    found = elements(build(case))
+    assert found["Rw_mid_1"] == ["mid_L1_LB", "w_mid_1", "0.4"]
+    assert found["Lw_mid_1"] == ["w_mid_1", "mid_a", "4e-11"]
+    assert found["Rw_in_1"] == ["in_L1_LA", "w_in_1", "0.2"] and found["Lw_in_1"][1] == "in"
+
+
+def test_the_spiral_is_written_out_with_the_models_values(case):
+    text = build(case)
+    found = elements(text)
+    assert "inductor2" not in text
+    assert found["RsL1"][:2] == ["in_L1_LA", "L1_mid"]
+    assert float(found["RsL1"][2]) == pytest.approx(SPIRAL.rs, rel=1e-5)
+    hot = element_values(8e-6, 2.1e-6, 66e-6, 1, temperature=127.0)
+    assert float(found["RsL1"][3].split("=")[1]) == pytest.approx((hot.rs / SPIRAL.rs - 1) / 100, rel=1e-5)
+    assert found["LL1"][:2] == ["L1_mid", "mid_L1_LB"] and float(found["LL1"][2]) == pytest.approx(SPIRAL.ls, rel=1e-5)
+    assert found["CsL1"][:2] == ["in_L1_LA", "mid_L1_LB"] and float(found["CsL1"][2]) == pytest.approx(SPIRAL.cs, rel=1e-5)
+    assert found["CoxL1_LA"][0] == "in_L1_LA" and found["CoxL1_LB"][0] == "mid_L1_LB"
+
+
+def test_magics_capacitance_sits_at_the_junction_or_the_pin(case):
+    found = elements(build(case))
+    assert found["C1"] == ["mid_a", "vss", "7.5f"]
+    assert found["C0"] == ["in", "mid_a", "0.5f"]
+    assert found["C2"] == ["out", "vss", "3f"]
+
+
+def test_every_two_inductors_are_coupled_by_their_drawn_mutual(case):
+    found = elements(build(case))
+    couplings = {tuple(words[:2]): float(words[2]) for name, words in found.items() if name.startswith("K")}
+    assert len(couplings) == 6 * 5 // 2
+    pH = 1e-12
+    assert couplings[("Lw_mid_1", "LL1")] == pytest.approx(-5 * pH / math.sqrt(40 * pH * SPIRAL.ls), rel=1e-5)
+    assert couplings[("Lw_mid_2", "Lw_mid_3")] == pytest.approx(-1 / math.sqrt(80), rel=1e-5)
+
+
+def test_the_script_names_its_command_and_writes_nothing_on_failure(case, tmp_path):
+    out = tmp_path / "out.spice"
+    arguments = ["pair", str(case / "schematic.spice"), str(case / "extracted.spice"), str(case / "drawn.json"), str(out)]
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "pex_wired.py"), *arguments], capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stderr
+    assert out.read_text().splitlines()[0] == "* pair with its drawn wires, written by python3 layout/pex_wired.py %s" % (
+        " ".join(arguments))
+    (case / "drawn.json").unlink()
+    out.unlink()
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "pex_wired.py"), *arguments], capture_output=True,
+                            text=True)
+    assert result.returncode == 1 and "drawn.json" in result.stderr and not out.exists()
+
+
+@pytest.mark.parametrize("pair", [(0, 5), (5, 0)])
+def test_an_asymmetric_matrix_fails(case, pair):
+    set_matrix(case, {pair: -2.5e-12})
+    with pytest.raises(pex_wired.WiringError, match="not symmetric"):
+        build(case)
+
+
+@pytest.mark.parametrize("first, second", [(1, 2), (3, 4)])
+def test_a_coupling_of_one_or_more_fails(case, first, second):
+    # each pair in turn pushed past k = 1
+    value = 1.01 * math.sqrt(json.loads((case / "drawn.json").read_text())["matrix"][first][first]
+                             * json.loads((case / "drawn.json").read_text())["matrix"][second][second])
+    set_matrix(case, {(first, second): value, (second, first): value})
+    with pytest.raises(pex_wired.WiringError, match="not positive definite"):
+        build(case)
+
+
+def test_three_couplings_below_one_that_cannot_be_fail(case):
+    matrix = np.array(json.loads((case / "drawn.json").read_text())["matrix"][:3])[:, :3].astype(float)
+    own = np.sqrt(np.diag(matrix))
+    changes = {}
+    for (i, j), k in {(0, 1): 0.9, (0, 2): 0.9, (1, 2): -0.9}.items():
+        changes[(i, j)] = changes[(j, i)] = k * own[i] * own[j]
+    set_matrix(case, changes)
+    with pytest.raises(pex_wired.WiringError, match="not positive definite"):
+        build(case)
+
+
+def test_a_device_terminal_without_a_wire_fails(case):
+    path = case / "drawn.json"
+    result = json.loads(path.read_text())
+    keep = [i for i, entry in enumerate(result["inductors"]) if entry["name"] != "mid.3"]
+    result["inductors"] = [result["inductors"][i] for i in keep]
+    result["matrix"] = [[result["matrix"][i][j] for j in keep] for i in keep]
+    path.write_text(json.dumps(result))
+    with pytest.raises(pex_wired.WiringError, match="no drawn wire of net mid ends at C1.top"):
+        build(case)
+
+
+def test_a_device_of_another_size_fails(case):
+    path = case / "extracted.spice"
+    path.write_text(path.read_text().replace("rppd l=2u w=3.25u", "rppd l=2u w=3.5u"))
+    with pytest.raises(pex_wired.WiringError, match="rppd X1 matches no device"):
+        build(case)
+
+
+def test_a_wire_without_inductance_fails(case):
+    set_matrix(case, {(2, 2): 0.0})
+    with pytest.raises(pex_wired.WiringError, match="mid.2 has no positive R and L"):
+        build(case)
+
+
+@pytest.mark.parametrize("text, words", [("{", "Expecting"), ('{"inductors": []}', "no inductors with a square")])
+def test_a_garbled_drawn_file_fails(case, text, words):
+    (case / "drawn.json").write_text(text)
+    with pytest.raises(pex_wired.WiringError, match=words):
+        build(case)

@@ -19,7 +19,7 @@ FLOORPLAN := $(PYTHON) -m boa_phase.floorplan $(SIZING)
 GEOMETRY_spiral_150p := -rd w=8u -rd s=2.1u -rd d=66u -rd nr=1
 GEOMETRY_spiral_500p := -rd w=6u -rd s=2.1u -rd d=60u -rd nr=2
 
-.PHONY: run test lock netlists layout pex resim views crossings char study check-optimum check-reference signoff unit \
+.PHONY: run test lock netlists layout pex resim resim-corners views crossings char study check-optimum check-reference signoff unit \
 	pending clean
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -114,9 +114,14 @@ resim: build/pex/qaf_wired.spice
 	$(PYTHON) -m boa_phase.resim build/pex/qaf_wired.spice --out build/resim/qaf.md
 
 # the block at typical in each view; fails where the sizing's model and the extraction part
-views: build/pex/qaf.spice build/pex/qaf_wired.spice
+views: build/pex/qaf.spice build/pex/qaf_wired.spice build/pex/qaf_drawn.json
 	$(PYTHON) -m boa_phase.views netlist/qaf.spice build/pex/qaf.spice build/pex/qaf_wired.spice \
-		--out build/views.md
+		--drawn build/pex/qaf_drawn.json --out build/views.md
+
+# the nine corners alone, for the layout faults
+resim-corners: build/pex/qaf_wired.spice
+	@mkdir -p build/resim
+	$(PYTHON) -m boa_phase.resim build/pex/qaf_wired.spice --corners-only --out build/resim/corners.md
 
 # the crossings of the specification's ranges, run once outside CI
 crossings: build/pex/qaf_wired.spice

@@ -12,7 +12,14 @@ second design review of the plan, made after the optimiser had landed, and each 
 part that covers it. Y1 to Y8 come from a review of our changes to the plan for the SG13G2 sizing (the
 documents on topologies, the corner study, the spiral model and the SG13G2 sizing, and the first sizing's
 report), made by a reader with no part in them who was given only the specification and those documents, and
-who ran numpy checks and the package's own functions on the first design point. A finding whose cover is a later part stays on ``signoff/pending`` until that part lands.
+who ran numpy checks and the package's own functions on the first design point. L1 to L8 were found while
+the block was laid out and extracted, most of them by the steps from the sizing's network toward the
+extraction in ``runs/qaf-views.md``. Q1 to Q9 come from a review of the layout step (the qaf layout
+document, the SG13G2 sizing, the spiral model's extracted netlists and the runs of the layout step), made by
+a reader with no part in it who was given the specification, the plan and those documents, and who ran
+copies of the wired netlist in ngspice at the nine corners. Figures of Q1 to Q9 that no run of ours
+repeated are marked as the review's. A finding whose cover is a later part stays on ``signoff/pending``
+until that part lands.
 
 .. list-table::
    :header-rows: 1
@@ -44,9 +51,14 @@ who ran numpy checks and the package's own functions on the first design point. 
      - Both entries carry ``build = "make layout pex"`` with relative paths, and our
        extraction writes what is drawn even when it no longer matches. A refusal by the
        command becomes a ``tool:`` row, never a retargeted fault.
-     - The faults check on the first whole ``qaf`` layout. Not built yet (pending). The
-       extraction builder (``layout/pex_netlist.py``) already writes what is drawn,
-       including shorted ports, and its unit tests hold that.
+     - The faults check on the whole ``qaf`` layout, which rebuilds each fault with
+       ``make layout pex``. ``layout/pex_netlist.py``, ``layout/wire_inductance.py`` and
+       ``layout/pex_wired.py`` write what is drawn: a device of another size keeps its
+       drawn size, and metal joining two nets becomes a drawn branch between them (tests
+       in ``tests/test_pex_wired.py`` and ``tests/test_wire_inductance.py``). The
+       ``*_resim`` entries catch both faults on the netlist with the wires. The command's
+       own entries can catch nothing while its rows fail on the clean netlist without
+       wires (``qaf:faults:*`` on ``signoff/pending``).
    * - R3
      - Magic does not extract a spiral, so a flattened spiral shorts LA to LB. The kit's
        xschem inductor symbol writes ``m=`` and names its pins p, m and a blank third, so
@@ -102,8 +114,9 @@ who ran numpy checks and the package's own functions on the first design point. 
      - ``boa_phase.floorplan`` (``tests/test_floorplan.py``: footprints against what the
        kit's PCell and Magic draw, mirror symmetry, no wire under a spiral) and
        ``boa_phase.block``, which puts every wire into the sizing's network;
-       ``runs/qaf-sizing.md`` gives the design point's area, 74,712 um2. The layout that
-       draws the floorplan is the next step (pending).
+       ``runs/qaf-sizing.md`` gives the design point's area. ``layout/qaf.tcl`` draws that
+       floorplan, ``tests/test_qaf_layout.py`` holds the GDS to it, and the command
+       measures 74,847 um2 on the layout.
    * - R8
      - Wire inductors added to our extracted netlist split nets, so it may no longer
        match the schematic. A top-level ``extracted`` key is unknown to the command.
@@ -111,7 +124,9 @@ who ran numpy checks and the package's own functions on the first design point. 
      - ``extracted`` sits under ``[[cell]]`` (as it does for both spiral cells now). Wire
        inductors are tried with ``--only pex`` first; on a refusal a ``tool:`` row and our
        own re-simulation stand in.
-     - The SG13G2 sizing step. Not built yet (pending).
+     - ``extracted = "build/pex/qaf.spice"`` under the qaf cell. The command refuses the
+       netlist with the wires (``tool:`` row ``boa:pex:qaf_wired``), so ``make resim``
+       runs every ac row on it and gates CI (``runs/qaf-extracted.md``).
    * - R9
      - A symbolic solve of a device-level network of 10 nodes did not finish in 90 s,
        against about 6 ms a candidate and corner in batch ngspice.
@@ -374,7 +389,10 @@ who ran numpy checks and the package's own functions on the first design point. 
        4.159 deg and fails the phase row; CP halved gives 3.28 deg, inside it
        (``boa:fault:cmim_halved_CP``); both Raux shorted give a gain error of 0.2415,
        inside its row (0.284 over all 20 corners), listed as ``boa:fault:raux_short``.
-       No margin was given up to make a fault show.
+       No margin was given up to make a fault show. On the drawn layout, extracted with
+       the wires, both faults fail their rows in our run: both Raux shorted give 0.267
+       against 0.25 and CN at half its length 4.23 deg against 4 (the qaf layout document,
+       section The layout faults).
    * - T11
      - A corner-hardened point sits at a minimum of phase error in the spirals' Q.
      - high
@@ -417,7 +435,11 @@ who ran numpy checks and the package's own functions on the first design point. 
      - high
      - The extracted netlist takes the wires' inductance from the drawn layout by a method
        of its own.
-     - The layout step (pending, ``boa:pex:wire_inductance_independent``).
+     - ``layout/wire_inductance.py`` solves the DC current on the drawn metal and sums the
+       partial inductances of its filaments; the floorplan only names the branches.
+       ``build/pex/qaf_wires.md`` sets the two side by side (single wires 0.59 to 1.30 of
+       the floorplan's), and at typical the two networks agree within 0.5 deg and 0.02
+       (``runs/qaf-views.md``).
    * - Y3
      - The extraction rule keeps Magic's capacitance of a two-turn spiral beyond the model's
        Cox as a capacitor to vss, which counts the diagonal turns' coupling twice (once in
@@ -425,13 +447,16 @@ who ran numpy checks and the package's own functions on the first design point. 
      - medium
      - Bring the extraction and the sizing's network to the same count of the spiral's
        capacitance.
-     - The layout step (pending, ``boa:pex:spiral_capacitance_rule``).
+     - ``layout/pex_netlist.py`` takes off Magic's extraction of each spiral alone, cut the
+       same way, rather than the model's Cox (``tests/test_pex_netlist.py``).
    * - Y4
      - The builder's 80 % check compares Cox with the whole pin net's capacitance, which
        in the block holds wires and plates, so it cannot see a lost fringe there.
      - medium
      - Check Magic's capacitance of the spiral metal itself.
-     - The layout step (pending, ``boa:pex:spiral_capacitance_rule``).
+     - The builder holds the spiral alone against 80 % of Cox and each whole pin net against
+       80 % of the spiral alone, with cases just inside and past both in
+       ``tests/test_pex_netlist.py``.
    * - Y5
      - The sizing chose the lowest phase error among points that meet the binding rows,
        where the corner study ranks the stretch row first; a point meeting the stretch row
@@ -462,3 +487,144 @@ who ran numpy checks and the package's own functions on the first design point. 
      - Every specification corner again with the metal's resistance halved, spirals and
        wires alike.
      - ``devices.corner_table`` (``tests/test_devices.py``) and the sizing over 20 corners.
+   * - L1
+     - In the sizing's partial-inductance sum the wires on TopMetal1 lay 5.3 m, not 5.3 um,
+       below TopMetal2 (a unit slip), so the crossing's TopMetal1 run had no coupling.
+     - high
+     - Depths in metres, with the metal's own height.
+     - ``block.wire_segments`` and ``tests/test_block.py`` (every piece within 12 um of
+       TopMetal2). Found by the steps from the sizing toward the extraction
+       (``runs/qaf-views.md``).
+   * - L2
+     - The sizing had no vertical runs down the via stacks. The drawn current drops about
+       10.5 um from TopMetal2 to Metal2 at each rppd head, in opposite senses at an rppd's
+       two heads, so the floorplan's k between the wires at an rppd's two ends was +0.24
+       where the drawn layout gave -0.11.
+     - high
+     - Each stack is a vertical segment with the stack's section in the sum, and a via
+       where the chain changes metal.
+     - ``block.wire_segments`` with its tests; the sizing's model with wires agrees with
+       the extraction within 0.38 deg and 0.017 at typical (``runs/qaf-views.md``).
+   * - L3
+     - The sizing counted no resistance in the via stacks, the rppd heads' Via1 row and
+       their Metal1 and Metal2 strips, or the landings where a wire changes metal (about
+       1.6 ohm at each wide rppd head, 2.7 ohm at each narrow one, 0.55 ohm on each
+       spiral's wire through the crossing). The drawn paths read 10 to 20 % above the
+       count of cuts and strips.
+     - medium
+     - Stack and head resistance in series with each device and in the wires, and a corner
+       of our own with that resistance 25 % high (21 corners).
+     - ``floorplan.terminal_stack_resistance`` and its hand calculations in
+       ``tests/test_floorplan.py``, the cut count of the drawn GDS in
+       ``tests/test_qaf_layout.py``, ``devices.STACK_R_CORNERS``.
+   * - L4
+     - The sizing counted no capacitance of the stacks' lower metals and the rppd heads'
+       Metal1 to the substrate (2.7 to 5.1 fF at each rppd terminal), nor across each rppd
+       between its heads and stacks (1.0 to 1.3 fF).
+     - medium
+     - Those capacitances in the network from Magic's coefficients.
+     - ``floorplan.terminal_capacitance`` and ``floorplan.rppd_head_facing`` with their
+       hand calculations in ``tests/test_floorplan.py``.
+   * - L5
+     - The extracted netlist counted the rppd poly's capacitance twice, once in the kit's
+       model and once in Magic's heads and body node.
+     - medium
+     - Every rppd written with ``postsim=1`` and its body's capacitance folded onto its
+       terminals. With ``postsim=1`` the model also takes 4.5 ohm um / w off each head for
+       a contact resistance that our extraction does not add, so an rppd reads
+       9 ohm um / w low (4.4 ohm on R, 0.4 ohm on Raux); this is left as it is and lies
+       inside the stack-resistance corner of L3.
+     - ``layout/pex_netlist.py`` (``fold_bodies``) with its tests in
+       ``tests/test_pex_netlist.py``.
+   * - L6
+     - For two turns or more the kit's inductor2 PCell places the mirrored half of each
+       crossover via array 0.02 um off centre, and at w = 7.8 and 11.7 um a TopVia2 stands
+       closer than 0.5 um to the TopMetal1 edge (TV2.c and TV2.d in the kit's deck).
+     - medium
+     - The sizing refuses those widths and moves such a width one grid step up.
+     - ``inductor.crossover_enclosure`` and ``inductor.check_geometry``, a scan of the
+       PCell through the kit's deck from 2 to 16 um, and ``tests/test_inductor.py``.
+   * - L7
+     - A spiral narrower than its 5 um wire has a lead narrower than the wire end, which the
+       layout script refused.
+     - low
+     - The narrower of lead and wire must lie within the wider.
+     - ``layout/qaf.tcl`` and ``tests/test_qaf_layout.py``.
+   * - L8
+     - The sizing report crashed on a bound whose text held a percent sign.
+     - low
+     - The sentence is built without format codes.
+     - ``report.bounds_sentence`` and ``tests/test_report.py``.
+   * - Q1
+     - The re-simulation that stands in for the command ran only the specification's nine
+       corners, while the sizing holds its own model corners. On the wired netlist the
+       wires' inductance 20 % high gives 4.20 deg at typical and the metal's resistance
+       halved 4.55 deg, against 3.18 deg in the sizing's model.
+     - high
+     - Run the sizing's model corners on the extracted netlist and hold each row over them;
+       then size against the extracted network's sensitivity.
+     - ``boa_phase.resim`` runs the model corners and judges ``ROW/model`` (tests in
+       ``tests/test_resim.py``, figures in ``runs/qaf-extracted.md``). The phase row misses
+       there and stands on ``signoff/pending`` (``boa:resim:phase_error/model``); sizing
+       against it is not done.
+   * - Q2
+     - The command's entries of the two layout faults are judged on ``qaf.spice``, where
+       both rows already fail without the fault, so they can catch nothing.
+     - high
+     - Judge the layout faults through our own run on the wired netlist, and keep the
+       command's entries open.
+     - The ``*_resim`` entries of ``signoff/qaf.toml``; the command's own entries stand on
+       ``signoff/pending`` as ``qaf:faults:raux_short`` and ``qaf:faults:cmim_halved``.
+   * - Q3
+     - Both Raux shorted gave a gain error of 0.2468 in the review's copy of the wired
+       netlist (Raux replaced by 1 mohm), inside the row's 0.25.
+     - medium
+     - Build the patched layout and record what the extraction of it gives.
+     - The faults check builds the patched layout, and the drawn bar is extracted with its
+       own resistance; the figures are on ``signoff/pending`` and in T10.
+   * - Q4
+     - The views are held together at typical only. At the specification's corners the
+       sizing's model and the wired netlist part by up to 0.70 deg (the review's figures),
+       more at the model corners.
+     - medium
+     - Compare at every corner, or say that the check covers typical only.
+     - The qaf layout document says that the check covers typical. A comparison at every
+       corner is not built (``boa:views:corners``).
+   * - Q5
+     - The wires' R in the wired netlist had no temperature coefficient, and most of each
+       branch's 1 to 4 ohm is stacks and rppd heads.
+     - medium
+     - Give every drawn branch a temperature coefficient; the sizing's stacks need one too.
+     - ``layout/pex_wired.py`` writes TopMetal2's skin-corrected coefficient on every drawn
+       branch (tests in ``tests/test_pex_wired.py``). The sizing's stacks still have none
+       (``boa:qaf:stack_temperature``).
+   * - Q6
+     - LP's turn-to-turn capacitance Cs has no second calculation and no corner, and the
+       phase error moves about 0.37 deg a femtofarad of it (the review's figure).
+     - medium
+     - A corner on Cs for spirals of two turns or more, and a second calculation of it.
+     - Not built (``boa:spiral:cs_corner``).
+   * - Q7
+     - ``signoff/pending`` still described the block before its layout.
+     - low-medium
+     - Write the list again from the layout's runs.
+     - ``signoff/pending`` of the layout step.
+   * - Q8
+     - With ``postsim=1`` the kit's rppd drops 4.5 ohm um / w of contact at each head, and
+       our extraction did not add it back; the kit's model with ``postsim=1`` also keeps
+       about 1 fF of poly capacitance on a 22.74 um Raux, which Magic's capacitance counts
+       again (the review's figure).
+     - low
+     - Write the contact back as a resistor at each head; take the kit's remaining poly
+       capacitance off Magic's.
+     - ``layout/pex_wired.py`` writes each head's contact with the kit's coefficient
+       (``tests/test_pex_wired.py``). The remaining poly capacitance is not taken off
+       (``boa:pex:rppd_poly_remainder``).
+   * - Q9
+     - The kit's rppd mismatch library draws each deviation as ``gauss(1, 1, 1)``, a mean
+       of one sigma where zero is expected, so every sample of R sits about one sigma high
+       on average (the review's 16 draws: +0.57 %).
+     - low
+     - Say so where the Monte Carlo row is reported.
+     - A finding in the kit's file, which we do not touch; listed as
+       ``boa:kit:rppd_mismatch_offset``.

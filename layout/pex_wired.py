@@ -2,11 +2,17 @@
 terminals and its net's junction, and a K between every two inductors.
 
 The devices of the extracted netlist are matched to the schematic's by kind, size and
-port nets, so that each device terminal gets the node of its own wire end. Each spiral is
+port nets, so that each device terminal gets the node of its own wire end. The netlist
+is written as drawn, so that a layout fault reaches the simulation: a device drawn at
+another size is matched by kind and nets alone and keeps its drawn size, and two nets
+shorted by drawn metal (one net in Magic's netlist) are joined by the wire of kind short
+that layout/wire_inductance.py found between them. Both are reported on stderr. Each spiral is
 written out as the model's elements (Rs, an explicit L with the model's Ls, Cs and the
 substrate branch) instead of an inductor2 with postsim=1, because the model has no
 postsim value that leaves its Ls out, and the explicit L is what the K elements couple.
 Magic's capacitances of a net sit at its junction, or at its pin where it has none.
+Every wire's R moves with temperature, and an rppd written with postsim=1 gets back the
+contact resistance of each head, which the kit's model then leaves to the extraction.
 
     python3 layout/pex_wired.py CELL SCHEMATIC EXTRACTED DRAWN.json OUT
 """
@@ -19,13 +25,19 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "src"))
-from boa_phase.inductor import element_values  # noqa: E402
+from boa_phase.inductor import (TM2_SHEET, TM2_TC, TM2_THICKNESS, element_values,  # noqa: E402
+                                skin_temperature_coefficient)
 
 PIN_ORDER = {"inductor2": ("LA", "LB", "sub"), "rppd": ("1", "2", "bulk"), "cap_cmim": ("top", "bottom")}
 SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([+-]?[0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?)([unmpf]?)$")
 # two sizes are the same device within this share
 SIZE_TOLERANCE = 0.01
+# the kit's rppd contact (rqrc, ohm m, and tc1rc), which its model drops under postsim=1
+RPPD_CONTACT = 4.5e-6
+RPPD_CONTACT_TC = -950e-6
+# a drawn branch is mostly TopMetal2, so its stacks and heads take that metal's skin-corrected coefficient
+WIRE_TC = skin_temperature_coefficient(TM2_SHEET, TM2_THICKNESS, TM2_TC)
 
 
 class WiringError(Exception):
@@ -106,7 +118,8 @@ def match_devices(schematic, extracted, ports, joined=()):
 
     A device is matched by kind, size and nets. One whose size matches no schematic device
     left is matched by kind and nets alone, and keeps its drawn size. Two schematic nets may
-    share one extracted net only where joined, the groups of nets shorted by drawn metal, holds them.
+    share one extracted net only where they lie in one group of joined, the nets that drawn
+    metal shorts.
     """
     wanted = {}
     for line in schematic:
@@ -123,8 +136,12 @@ def match_devices(schematic, extracted, ports, joined=()):
                 present.append((words[0], found))
     if len(present) != len(wanted):
         raise WiringError("the extracted netlist holds %d kit devices and the schematic %d" % (len(present), len(wanted)))
+    known = set(ports).union(*(nodes for _, nodes, _ in wanted.values()))
     group = {}
     for members in joined:
+        for net in members:
+            if net not in known:
+                raise WiringError("a drawn short joins %s, which is no net of the schematic" % net)
         merged = set(members).union(*(group.get(net, ()) for net in members))
         for net in merged:
             group[net] = merged
@@ -207,6 +224,11 @@ def read_drawn(path):
         for key in ("name", "net", "start", "end", "kind", "r_ac"):
             if key not in entry:
                 raise WiringError("%s: an inductor has no %s" % (path, key))
+        if entry["kind"] not in ("wire", "spiral", "short"):
+            raise WiringError("%s: the inductor %s is of no known kind (%s)" % (path, entry["name"], entry["kind"]))
+        if entry["kind"] == "short" and not (isinstance(entry.get("nets"), list) and len(entry["nets"]) == 2
+                                             and all(isinstance(net, str) for net in entry["nets"])):
+            raise WiringError("%s: the short %s does not name the two nets it joins" % (path, entry["name"]))
     return inductors, matrix
 
 
@@ -215,8 +237,18 @@ def build(cell, schematic_path, extracted_path, drawn_path, command="layout/pex_
     schematic_ports, schematic = subcircuit(schematic_path, cell)
     if ports != schematic_ports:
         raise WiringError("the extracted ports %s are not the schematic's %s" % (ports, schematic_ports))
-    names, nets, wanted = match_devices(schematic, extracted, ports)
     inductors, matrix = read_drawn(drawn_path)
+    shorts = [entry for entry in inductors if entry["kind"] == "short"]
+    names, orders, nets, wanted, differ = match_devices(schematic, extracted, ports,
+                                                        [entry["nets"] for entry in shorts])
+    for element, name, kind, want_sizes, sizes in differ:
+        sys.stderr.write("pex_wired: %s (x%s of the schematic) is drawn at %s, the schematic has %s; the netlist keeps "
+                         "the drawn size\n" % (element, name, size_text(kind, sizes), size_text(kind, want_sizes)))
+    for entry in shorts:
+        first, second = entry["nets"]
+        if nets[first] != nets[second]:
+            raise WiringError("drawn metal shorts %s to %s, but the extracted netlist keeps them apart as %s and %s"
+                              % (first, second, nets[first], nets[second]))
 
     # every drawn net's terminals and junction get their own nodes
     terminal_node, hub, ends_of = {}, {}, {}
@@ -266,16 +298,20 @@ def build(cell, schematic_path, extracted_path, drawn_path, command="layout/pex_
         if first[0] in "xX" and first in names:
             name = names[first]
             kind, nodes, sizes = device(words, "extracted netlist")
-            want_nodes = wanted[name][1]
-            renamed = []
-            for index, got in enumerate(nodes):
-                # the terminal of the schematic's pin that sits on this extracted net
-                positions = [i for i, want in enumerate(want_nodes) if nets.get(want) == got]
-                terminal = terminal_of(name, positions[0]) if positions else None
-                renamed.append(terminal_node.get(terminal, got) if terminal else got)
+            # the terminal of the schematic's pin that the match put on each extracted node
+            renamed = [terminal_node.get(terminal_of(name, orders[first].index(index)), got)
+                       for index, got in enumerate(nodes)]
             if kind == "inductor2":
                 spirals[first[1:]] = (name, renamed, sizes)
                 continue
+            if kind == "rppd" and "postsim=1" in words:
+                # postsim=1 leaves each head's contact resistance to the extraction, and ours
+                # starts at the head's Metal1, so the contact goes back in here
+                for index in (0, 1):
+                    head = node("%s_head%d" % (first, index + 1))
+                    lines.append("Rhead_%s_%d %s %s %.6g tc1=%g" % (first, index + 1, renamed[index], head,
+                                                                 RPPD_CONTACT / sizes[0], RPPD_CONTACT_TC))
+                    renamed[index] = head
             lines.append(" ".join([first] + renamed + words[1 + len(nodes):]))
         elif first[0] in "Cc" and re.fullmatch(r"(Cox|Csi)L\d+_L[AB]", first):
             lines.append(("branch", words))
@@ -320,6 +356,14 @@ def build(cell, schematic_path, extracted_path, drawn_path, command="layout/pex_
         out.append("L%s %s %s %.6g" % (name, middle, renamed[1], model.ls))
         out.append("Cs%s %s %s %.6g" % (name, renamed[0], renamed[1], model.cs))
         inductance[name] = ("L" + name, model.ls)
+    for entry in shorts:
+        for end in (entry["start"], entry["end"]):
+            if end not in terminal_node:
+                raise WiringError("the drawn short %s ends at %s, where no wire of its nets ends" % (entry["name"], end))
+        sys.stderr.write("pex_wired: drawn metal shorts %s to %s (one net %s in the extracted netlist), written as "
+                         "Rw_%s and Lw_%s from %s to %s\n" % (*entry["nets"], nets[entry["nets"][0]],
+                                                             node(entry["name"]), node(entry["name"]), entry["start"],
+                                                             entry["end"]))
     index_of = {}
     for index, entry in enumerate(inductors):
         if entry["kind"] == "spiral":
@@ -332,7 +376,7 @@ def build(cell, schematic_path, extracted_path, drawn_path, command="layout/pex_
         if not (isinstance(own, (int, float)) and own > 0 and entry["r_ac"] > 0):
             raise WiringError("the drawn wire %s has no positive R and L" % entry["name"])
         middle = "w_" + name
-        out.append("Rw_%s %s %s %.6g" % (name, terminal_node[entry["start"]], middle, entry["r_ac"]))
+        out.append("Rw_%s %s %s %.6g tc1=%.6g" % (name, terminal_node[entry["start"]], middle, entry["r_ac"], WIRE_TC))
         out.append("Lw_%s %s %s %.6g" % (name, middle, terminal_node[entry["end"]], own))
         inductance[entry["name"]] = ("Lw_" + name, own)
         index_of[entry["name"]] = index

@@ -69,7 +69,9 @@ def matched(drawn_result, rows):
         if len(hits) != 1:
             raise drawn.DrawnError("the floorplan's %s from %s to %s matches %d drawn inductors" % (name, a, b, len(hits)))
         found.append(hits[0])
-    if len({index for index, _ in found}) != len(drawn_result["inductors"]):
+    # a drawn short is metal the floorplan does not have, so only it may stay unmatched
+    unnamed = set(range(len(drawn_result["inductors"]))) - {index for index, _ in found}
+    if any(drawn_result["inductors"][index]["kind"] != "short" for index in unnamed):
         raise drawn.DrawnError("the drawn extraction holds inductors the floorplan does not name")
     return found
 
@@ -110,6 +112,15 @@ def table(drawn_path, schematic):
             k_drawn = mutual / math.sqrt(selfs[i][1] * selfs[j][1])
             lines.append("| %s | %s | %.3f | %.3f | %.4f | %.4f | %+.4f |" % (
                 rows[i][0], rows[j][0], matrix[i][j] * 1e12, mutual * 1e12, k_floor, k_drawn, k_drawn - k_floor))
+    shorts = [entry for entry in result["inductors"] if entry["kind"] == "short"]
+    if shorts:
+        lines += ["", "Drawn shorts, which the floorplan does not have:", "",
+                  "| short | from | to | drawn path (um) | drawn R (ohm) | drawn L (pH) |", "|---|---|---|---|---|---|"]
+        for entry in shorts:
+            index = result["inductors"].index(entry)
+            lines.append("| %s | %s | %s | %.2f | %.4f | %.2f |" % (
+                entry["name"], entry["start"], entry["end"], entry["length"], entry["r_ac"],
+                drawn_matrix[index][index] * 1e12))
     return "\n".join(lines) + "\n"
 
 

@@ -532,3 +532,81 @@ def test_metal_on_no_device_gets_a_path_to_ground(tank):
     found = elements(build_tank(tank))
     assert [name for name in found if name.startswith("Rfloat")] == ["Rfloat0"]
     assert found["Rfloat0"] == (["ring", "0"], 1e15)
+
+
+# rppd bodies folded onto their terminals
+
+RPPD_EXT = """device rsubckt rppd 10 -20 11 -19 w=410 l=400 "vss" "a_10_n20#" 0 0 "in" 410 100,10 "out" 410 100,10
+device rsubckt rppd 50 -20 51 -19 w=410 l=400 "vss" "a_50_n20#" 0 0 "out" 410 100,10 "far" 410 100,10
+"""
+
+
+def test_the_rppd_bodies_are_read_with_their_terminals(tmp_path):
+    path = tmp_path / "flat.ext"
+    path.write_text(RPPD_EXT)
+    assert pex_netlist.resistor_bodies(str(path)) == {"a_10_n20#": ("in", "out"), "a_50_n20#": ("out", "far")}
+
+
+@pytest.mark.parametrize("line", [
+    'device rsubckt rppd 10 -20 11 -19 w=410 l=400 "vss" "a_10_n20#" 0 0 "in" 410 100,10\n',
+    RPPD_EXT.splitlines()[0] + "\n" + RPPD_EXT.splitlines()[0].replace('"in"', '"x"') + "\n",
+])
+def test_a_garbled_or_repeated_rppd_body_fails(tmp_path, line):
+    path = tmp_path / "flat.ext"
+    path.write_text(line)
+    with pytest.raises(pex_netlist.ExtractionError):
+        pex_netlist.resistor_bodies(str(path))
+
+
+def test_a_missing_ext_file_fails(tmp_path):
+    with pytest.raises(pex_netlist.ExtractionError):
+        pex_netlist.resistor_bodies(str(tmp_path / "flat.ext"))
+
+
+BODIES = {"a_10_n20#": ("in", "out"), "a_50_n20#": ("out", "far")}
+
+
+def folded(lines):
+    return {line.split()[0]: (line.split()[1:3], float(line.split()[3][:-1])) for line in lines}
+
+
+def test_a_body_to_the_substrate_goes_half_to_each_terminal():
+    result = folded(pex_netlist.fold_bodies(["C1 a_10_n20# vss 3f"], BODIES, "x"))
+    assert result == {"C1_1": (["in", "vss"], 1.5), "C1_2": (["out", "vss"], 1.5)}
+
+
+def test_the_body_in_the_second_place_folds_the_same():
+    result = folded(pex_netlist.fold_bodies(["C1 vss a_10_n20# 3f"], BODIES, "x"))
+    assert result == {"C1_1": (["in", "vss"], 1.5), "C1_2": (["out", "vss"], 1.5)}
+
+
+@pytest.mark.parametrize("terminal", ["in", "out"])
+def test_a_body_to_its_own_terminal_is_dropped(terminal):
+    assert pex_netlist.fold_bodies(["C1 a_10_n20# %s 2f" % terminal], BODIES, "x") == []
+
+
+def test_two_facing_bodies_give_a_quarter_to_each_pair_of_terminals():
+    # the pair (out, out) is one net and carries nothing
+    result = folded(pex_netlist.fold_bodies(["C7 a_10_n20# a_50_n20# 4f"], BODIES, "x"))
+    assert result == {"C7_1": (["in", "out"], 1.0), "C7_2": (["in", "far"], 1.0), "C7_4": (["out", "far"], 1.0)}
+
+
+def test_capacitors_away_from_bodies_and_other_lines_stay():
+    lines = ["C2 in vss 1f", "X0 in out vss rppd l=2u w=2u"]
+    assert pex_netlist.fold_bodies(lines, BODIES, "x") == lines
+
+
+def test_a_garbled_body_capacitance_fails():
+    with pytest.raises(pex_netlist.ExtractionError):
+        pex_netlist.fold_bodies(["C1 a_10_n20# vss 3q"], BODIES, "x")
+
+
+def test_an_rppd_is_written_with_postsim_and_its_body_folded(case):
+    edit(case / "magic.spice", "C0 L1_LA vss 4.2f", "C0 L1_LA vss 4.2f\nX1 L1_LB out vss rppd l=2u w=2u\nC9 a_1_2# vss 2f")
+    with open(case / "flat.ext", "a") as ext:
+        ext.write('device rsubckt rppd 1 2 3 4 w=400 l=400 "vss" "a_1_2#" 0 0 "L1_LB" 400 10,1 "out" 400 10,1\n')
+    lines = build(case).splitlines()
+    assert "X1 L1_LB out vss rppd l=2u w=2u postsim=1" in lines
+    # half of the body's 2f on each terminal net, beside Magic's 4.2f and 6.7f there
+    assert "C9_1 L1_LB vss 0.2f" in lines and "C9_2 out vss 2.5f" in lines
+    assert not any("a_1_2#" in line for line in lines)

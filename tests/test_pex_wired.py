@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -56,9 +57,9 @@ def test_devices_sit_on_the_ends_of_their_wires(case):
 
 def test_each_wire_runs_from_its_start_to_its_end(case):
     found = elements(build(case))
-    assert found["Rw_mid_1"] == ["mid_L1_LB", "w_mid_1", "0.4"]
+    assert found["Rw_mid_1"] == ["mid_L1_LB", "w_mid_1", "0.4", "tc1=0.00199002"]
     assert found["Lw_mid_1"] == ["w_mid_1", "mid_a", "4e-11"]
-    assert found["Rw_in_1"] == ["in_L1_LA", "w_in_1", "0.2"] and found["Lw_in_1"][1] == "in"
+    assert found["Rw_in_1"][:3] == ["in_L1_LA", "w_in_1", "0.2"] and found["Lw_in_1"][1] == "in"
 
 
 def test_the_spiral_is_written_out_with_the_models_values(case):
@@ -144,10 +145,97 @@ def test_a_device_terminal_without_a_wire_fails(case):
         build(case)
 
 
-def test_a_device_of_another_size_fails(case):
+@pytest.mark.parametrize("width, reported", [("3.279u", False), ("3.286u", True)], ids=["within_1pct", "past_1pct"])
+def test_a_device_of_another_size_is_matched_by_its_nets(case, capsys, width, reported):
     path = case / "extracted.spice"
-    path.write_text(path.read_text().replace("rppd l=2u w=3.25u", "rppd l=2u w=3.5u"))
-    with pytest.raises(pex_wired.WiringError, match="rppd X1 matches no device"):
+    path.write_text(path.read_text().replace("rppd l=2u w=3.25u", "rppd l=2u w=%s" % width))
+    found = elements(build(case))
+    # the drawn size is kept, on the nodes of R1's own wire ends
+    assert found["X1"] == ["out_R1_2", "mid_R1_1", "vss", "rppd", "l=2u", "w=%s" % width]
+    lines = capsys.readouterr().err.splitlines()
+    if reported:
+        assert lines == ["pex_wired: X1 (xR1 of the schematic) is drawn at w=3.286u l=2u, the schematic has "
+                         "w=3.25u l=2u; the netlist keeps the drawn size"]
+    else:
+        assert lines == []
+
+
+def test_a_device_its_nets_cannot_place_fails(case):
+    path = case / "extracted.spice"
+    path.write_text(path.read_text().replace("X0 L1_LB vss cap_cmim", "X0 in vss cap_cmim"))
+    with pytest.raises(pex_wired.WiringError, match="cap_cmim X0 matches no device"):
+        build(case)
+
+
+def test_two_devices_of_other_sizes_on_the_same_nets_fail(case):
+    schematic = case / "schematic.spice"
+    schematic.write_text(schematic.read_text().replace(".ends", "XC2 mid vss cap_cmim w=5e-6 l=5e-6\n.ends"))
+    path = case / "extracted.spice"
+    path.write_text(path.read_text().replace("X0 L1_LB vss cap_cmim l=10u w=10u",
+                                             "X0 L1_LB vss cap_cmim l=8u w=8u\nX2 L1_LB vss cap_cmim l=6u w=6u"))
+    with pytest.raises(pex_wired.WiringError, match="devices X0, X2 match the schematic in more than one way"):
+        build(case)
+
+
+def add_short(folder, entry=None):
+    """A drawn short from R1.1 to R1.2, joining mid to out, with 2 pH of its own and no mutual."""
+    path = folder / "drawn.json"
+    result = json.loads(path.read_text())
+    result["inductors"].append(entry or {"name": "short.mid.out", "net": "short.mid.out", "start": "R1.1",
+                                         "end": "R1.2", "kind": "short", "nets": ["mid", "out"], "r_dc": 0.5,
+                                         "r_ac": 0.6, "length": 4.0})
+    for row in result["matrix"]:
+        row.append(0.0)
+    result["matrix"].append([0.0] * len(result["matrix"]) + [2e-12])
+    path.write_text(json.dumps(result))
+
+
+def merge_in_magic(folder):
+    # Magic names the shorted net after its port
+    path = folder / "extracted.spice"
+    path.write_text(re.sub(r"\bL1_LB\b", "out", path.read_text()))
+
+
+def test_a_drawn_short_joins_its_nets_as_drawn(case, capsys):
+    add_short(case)
+    merge_in_magic(case)
+    found = elements(build(case))
+    assert found["X1"][:3] == ["mid_R1_1", "out_R1_2", "vss"]
+    assert found["X0"][:2] == ["mid_C1_top", "vss"]
+    assert found["Rw_short_mid_out"][:3] == ["mid_R1_1", "w_short_mid_out", "0.6"]
+    assert found["Lw_short_mid_out"] == ["w_short_mid_out", "out_R1_2", "2e-12"]
+    # Magic's capacitance of the joined net sits at mid's junction
+    assert found["C2"] == ["mid_a", "vss", "3f"]
+    assert capsys.readouterr().err.splitlines() == [
+        "pex_wired: drawn metal shorts mid to out (one net out in the extracted netlist), written as "
+        "Rw_short_mid_out and Lw_short_mid_out from R1.1 to R1.2"]
+
+
+def test_a_short_that_magic_does_not_see_fails(case):
+    add_short(case)
+    with pytest.raises(pex_wired.WiringError, match="shorts mid to out, but the extracted netlist keeps them apart"):
+        build(case)
+
+
+def test_nets_that_magic_merges_without_a_drawn_short_fail(case):
+    merge_in_magic(case)
+    with pytest.raises(pex_wired.WiringError, match="matches no device of the schematic"):
+        build(case)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"nets": ["mid"]}, "short.mid.out does not name the two nets"),
+    ({"nets": ["mid", "nosuch"]}, "a drawn short joins nosuch, which is no net of the schematic"),
+    ({"end": "R9.2"}, "ends at R9.2, where no wire of its nets ends"),
+    ({"kind": "bridge"}, "short.mid.out is of no known kind"),
+], ids=["one_net", "unknown_net", "unknown_end", "unknown_kind"])
+def test_a_garbled_short_fails(case, change, words):
+    entry = {"name": "short.mid.out", "net": "short.mid.out", "start": "R1.1", "end": "R1.2", "kind": "short",
+             "nets": ["mid", "out"], "r_dc": 0.5, "r_ac": 0.6, "length": 4.0}
+    entry.update(change)
+    add_short(case, entry)
+    merge_in_magic(case)
+    with pytest.raises(pex_wired.WiringError, match=words):
         build(case)
 
 
@@ -162,3 +250,25 @@ def test_a_garbled_drawn_file_fails(case, text, words):
     (case / "drawn.json").write_text(text)
     with pytest.raises(pex_wired.WiringError, match=words):
         build(case)
+
+
+def test_a_wire_moves_with_the_top_metals_skin_corrected_coefficient(case):
+    # TopMetal2's 3800 ppm/K, about halved where the skin depth is well below the thickness
+    value = float(elements(build(case))["Rw_mid_1"][3].partition("=")[2])
+    assert 0.5 * 3800e-6 < value < 0.55 * 3800e-6
+
+
+def test_an_rppd_with_postsim_gets_its_heads_contact_back(case):
+    path = case / "extracted.spice"
+    text = path.read_text()
+    assert "X1 out L1_LB vss rppd l=2u w=3.25u\n" in text
+    path.write_text(text.replace("X1 out L1_LB vss rppd l=2u w=3.25u\n", "X1 out L1_LB vss rppd l=2u w=3.25u postsim=1\n"))
+    found = elements(build(case))
+    # 4.5 ohm um over 3.25 um a head, at the kit's -950 ppm/K
+    assert found["Rhead_X1_1"] == ["out_R1_2", "X1_head1", "1.38462", "tc1=-0.00095"]
+    assert found["Rhead_X1_2"] == ["mid_R1_1", "X1_head2", "1.38462", "tc1=-0.00095"]
+    assert found["X1"][:3] == ["X1_head1", "X1_head2", "vss"]
+
+
+def test_an_rppd_without_postsim_keeps_its_heads_in_the_model(case):
+    assert not any(name.startswith("Rhead") for name in elements(build(case)))

@@ -58,7 +58,7 @@ def test_a_sample_deck_takes_the_mismatch_libraries_and_its_seed(tmp_path):
 
 def test_a_missing_netlist_or_garbled_limits_fail(tmp_path):
     with pytest.raises(spice.SpiceError, match="no netlist"):
-        resim.simulate(tmp_path / "none.spice", samples=2, folder=tmp_path / "run")
+        resim.simulate(tmp_path / "none.spice", samples=2, folder=tmp_path / "run", with_model=False)
     bad = tmp_path / "limits.toml"
     bad.write_text("kind = [\n")
     with pytest.raises(ValueError):
@@ -67,7 +67,8 @@ def test_a_missing_netlist_or_garbled_limits_fail(tmp_path):
 
 def test_it_agrees_with_a_second_simulation_of_the_kits_devices(tmp_path):
     # the schematic netlist at typical, against the kit deck that the sizing's reference check writes
-    nominal, _, _ = resim.simulate(ROOT / "netlist" / "qaf.spice", samples=2, folder=tmp_path / "resim")
+    nominal, _, _, _ = resim.simulate(ROOT / "netlist" / "qaf.spice", samples=2, folder=tmp_path / "resim",
+                                      with_model=False)
     record, variables, _, _ = block.read_sizing(ROOT / "designs" / "qaf.sizing.toml")
     shared = block.geometry({name: [value] for name, value in variables.items()})
     freqs = figures.frequencies()
@@ -79,8 +80,8 @@ def test_it_agrees_with_a_second_simulation_of_the_kits_devices(tmp_path):
 
 def test_a_fixed_seed_repeats_its_samples_and_samples_differ(tmp_path):
     netlist = ROOT / "netlist" / "qaf.spice"
-    _, first, _ = resim.simulate(netlist, samples=2, folder=tmp_path / "one")
-    _, second, _ = resim.simulate(netlist, samples=2, folder=tmp_path / "two")
+    _, first, _, _ = resim.simulate(netlist, samples=2, folder=tmp_path / "one", with_model=False)
+    _, second, _, _ = resim.simulate(netlist, samples=2, folder=tmp_path / "two", with_model=False)
     assert first == second
     phases = [s["phase_error_deg"] for s in first["typical"]]
     assert phases[0] != phases[1]
@@ -119,3 +120,58 @@ def test_pending_rows_are_read_by_their_prefix_and_a_missing_file_fails(tmp_path
     assert resim.pending_rows(pending) == {"phase_error"}
     with pytest.raises(ValueError):
         resim.pending_rows(tmp_path / "none")
+
+
+# the model corners
+
+WIRED = """* a wired netlist in short
+RsLP a b 6.2 tc1=0.002
+RsiLP_LA a s 6600
+Rw_inp_1 a w_inp_1 0.97 tc1=0.00199
+Lw_inp_1 w_inp_1 b 5e-11
+"""
+
+
+def test_the_model_corners_scale_only_their_elements():
+    lines = resim.scaled_netlist(WIRED, dict(Rs=0.5, Rw=0.5)).splitlines()
+    assert lines[1:] == ["RsLP a b 3.1 tc1=0.002", "RsiLP_LA a s 6600", "Rw_inp_1 a w_inp_1 0.485 tc1=0.00199",
+                         "Lw_inp_1 w_inp_1 b 5e-11"]
+    assert resim.scaled_netlist(WIRED, dict(Lw=1.2)).splitlines()[-1] == "Lw_inp_1 w_inp_1 b 6e-11"
+
+
+def test_a_netlist_without_the_elements_to_scale_fails():
+    with pytest.raises(ValueError, match="Lw"):
+        resim.scaled_netlist(WIRED.replace("Lw_inp_1", "L1"), dict(Lw=0.8))
+
+
+def test_a_garbled_value_to_scale_fails():
+    with pytest.raises(ValueError, match="unreadable"):
+        resim.scaled_netlist(WIRED.replace("5e-11", "5x"), dict(Lw=0.8))
+
+
+def test_the_model_corners_are_the_sizings():
+    corners, _ = resim.specification()
+    found = resim.model_corners(corners)
+    assert len(found) == len(corners) + 3
+    assert [name for name, _, _ in found[-3:]] == ["wires_l_low", "wires_l_high", "stacks_r_high"]
+    assert all(corner["name"] == "typical" for _, corner, _ in found[-3:])
+
+
+def test_the_model_rows_carry_their_own_name():
+    rows = [dict(name="phase_error", figure="ac.phase_error_deg", max=4.0),
+            dict(name="phase_error_mc", figure="ac.phase_error_deg", max=5.0, samples=40)]
+    model = {"a": dict(phase_error_deg=3.0), "b": dict(phase_error_deg=4.5)}
+    verdicts = resim.judge_model(model, rows)
+    assert [(name, value, where, met) for name, value, where, _, met, _ in verdicts] == [("phase_error/model", 4.5, "b", False)]
+    model = {"a": dict(phase_error_deg=4.5), "b": dict(phase_error_deg=3.0)}
+    assert resim.judge_model(model, rows)[0][2] == "a"
+
+
+def test_a_run_of_the_corners_alone_leaves_the_other_pending_rows_alone():
+    verdicts = [("phase_error", 2.0, "typical", "at most 4", True, False)]
+    pending = {"phase_error/model", "phase_error_mc"}
+    assert resim.verdict(verdicts, pending, judged_only=True) == []
+    assert len(resim.verdict(verdicts, pending)) == 2
+    # a judged row that is held open and met still fails
+    assert resim.verdict(verdicts, {"phase_error"}, judged_only=True) == [
+        "phase_error: met with 2, so its pending row must go"]

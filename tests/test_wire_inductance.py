@@ -202,6 +202,49 @@ def test_a_device_the_floorplan_does_not_name_fails(tmp_path):
     assert "meets a device at (2.10, 2.50), where the floorplan has no terminal" in result.stderr
 
 
+@pytest.mark.parametrize("order", [("one", "two"), ("two", "one")], ids=["one_first", "two_first"])
+def test_metal_joining_two_nets_is_written_as_a_short(tmp_path, order):
+    # one from 0 to 100 um and two from 120 to 220 um, joined by a bar of their width
+    one = bar_net("one", 0.0)
+    two = bar_net("two", 0.0)
+    two_boxes = [(layer, (left + 120, bottom, right + 120, top)) for layer, (left, bottom, right, top) in two[0]]
+    two_texts = [(layer, text, x + 120, y) for layer, text, x, y in two[1]]
+    two[2]["terminals"] = {name: [x + 120, y] for name, (x, y) in two[2]["terminals"].items()}
+    bridge = [(TM2_LAYER, (100, 0, 120, 5))]
+    gds = draw(tmp_path, boxes=one[0] + two_boxes + bridge, texts=one[1] + two_texts)
+    nets = {"one": one[2], "two": two[2]}
+    result, out = run(tmp_path, gds, {"nets": {name: nets[name] for name in order}})
+    assert result.returncode == 0, result.stderr
+    found = json.loads(out.read_text())
+    wires = {entry["name"]: entry for entry in found["inductors"]}
+    name = "short.%s.%s" % order
+    short = wires[name]
+    # between the nearest two ends, one_b and two_a
+    ends = {"one": "one_b", "two": "two_a"}
+    assert (short["kind"], short["nets"], short["start"], short["end"]) == ("short", list(order), ends[order[0]],
+                                                                           ends[order[1]])
+    assert short["r_dc"] == pytest.approx(TM2.sheet * 20.1 / 5, rel=0.01)
+    # each net keeps its own branch, and the metal beyond it carries none of its current
+    assert wires["one"]["r_dc"] == pytest.approx(TM2.sheet * 99.9 / 5, rel=1e-3)
+    assert wires["two"]["r_dc"] == pytest.approx(TM2.sheet * 99.9 / 5, rel=1e-3)
+    own = found["matrix"][len(found["inductors"]) - 1][len(found["inductors"]) - 1]
+    assert found["inductors"][-1]["name"] == name and own > 0
+    assert result.stderr.splitlines() == [
+        "wire_inductance: drawn metal shorts net %s to net %s, written as a wire from %s to %s of %.4g ohm and %.4g pH"
+        % (*order, ends[order[0]], ends[order[1]], short["r_dc"], own * 1e12)]
+
+
+def test_a_net_drawn_open_fails(tmp_path):
+    one = bar_net("one", 0.0)
+    boxes = [entry for entry in one[0] if entry[0] != TM2_LAYER] + [(TM2_LAYER, (0, 0, 45, 5)),
+                                                                    (TM2_LAYER, (55, 0, 100, 5))]
+    gds = draw(tmp_path, boxes=boxes, texts=one[1])
+    result, out = run(tmp_path, gds, {"nets": {"one": one[2]}})
+    assert result.returncode == 1
+    assert "net one is open: its terminals lie on 2 separate pieces of metal (one_a | one_b)" in result.stderr
+    assert not out.exists()
+
+
 def test_a_spiral_couples_to_a_wire_as_its_drawn_segments_do(tmp_path):
     pcell = tmp_path / "s.gds"
     result = subprocess.run(["klayout", "-zz", "-rd", "cell=s", "-rd", "w=8u", "-rd", "s=2.1u", "-rd", "d=66u", "-rd",

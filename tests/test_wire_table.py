@@ -96,3 +96,28 @@ def test_the_script_fails_on_a_garbled_result(tmp_path, sizing):
     result = subprocess.run([sys.executable, str(ROOT / "layout" / "wire_table.py"), str(tmp_path / "d.json"),
                              str(schematic), str(out)], capture_output=True, text=True)
     assert result.returncode == 1 and "not 0 by 0" in result.stderr and not out.exists()
+
+
+def with_extra(path, kind):
+    """The drawn result with one more inductor of the given kind, coupled to nothing."""
+    result = json.loads(path.read_text())
+    result["inductors"].append({"name": "short.q1_p.qp", "net": "short.q1_p.qp", "start": "RAUXP.1",
+                                "end": "RAUXP.2", "kind": kind, "r_ac": 1.09, "length": 13.4})
+    for row in result["matrix"]:
+        row.append(0.0)
+    result["matrix"].append([0.0] * (len(result["matrix"]) - 0) + [1.44e-12])
+    result["matrix"][-1] = result["matrix"][-1][-len(result["inductors"]):]
+    path.write_text(json.dumps(result))
+    return path
+
+
+def test_a_drawn_short_is_listed_on_its_own(tmp_path, sizing):
+    schematic, wires, matrix = sizing
+    text = wire_table.table(with_extra(drawn_copy(tmp_path / "d.json", wires, matrix), "short"), schematic)
+    assert "| short.q1_p.qp | RAUXP.1 | RAUXP.2 | 13.40 | 1.0900 | 1.44 |" in text
+
+
+def test_a_drawn_wire_that_the_floorplan_does_not_name_fails(tmp_path, sizing):
+    schematic, wires, matrix = sizing
+    with pytest.raises(drawn.DrawnError, match="does not name"):
+        wire_table.table(with_extra(drawn_copy(tmp_path / "d.json", wires, matrix), "wire"), schematic)

@@ -191,7 +191,7 @@ def block_sizing(sized, path, command, folder):
                                            sized.kit["gain_error"], sized.kit["gain_mean"]),
         "",
         "Not in this sizing: mismatch (the Monte Carlo runs in the sign-off), the capacitance between wires that run "
-        "side by side, the inductance of the via stacks' vertical runs, and the poly contacts' resistance, which the "
-        "kit's rppd model holds in its heads.",
+        "side by side, a temperature coefficient of the via stacks, and a corner on the spirals' turn-to-turn "
+        "capacitance.",
     ]
     path.write_text("\n".join(lines) + "\n")

@@ -7,10 +7,21 @@ the command cannot take the netlist (the one with the wires' inductance and coup
 
     python -m boa_phase.resim NETLIST [--out runs/FILE.md] [--samples 40]
     python -m boa_phase.resim NETLIST --crossings [--out runs/FILE.md]
+    python -m boa_phase.resim NETLIST --corners-only
+
+With --corners-only it runs the nine corners alone and judges only the rows without samples
+there, which is what the layout faults need; pending rows of the rows it does not judge are
+left alone.
 
 A binding row that is missed fails the run unless signoff/pending holds it as boa:resim:ROW,
 and a row held there that is met fails it too, so that the list stays true. The crossings are
 a study run once outside CI: they print their verdicts and always exit 0 once they ran.
+
+Beside the specification's corners it runs the sizing's own model corners on the same
+netlist (the metal's series resistance halved at every corner, the wires' inductance 20 %
+low and high and the stacks 25 % more resistive at typical), and judges each row over them
+as ROW/model. The netlist's branches cannot be split into metal and stack, so "halved" and
+"25 % more" take the whole drawn branch (Rw_), which is harsher than the sizing's corners.
 
 With --crossings it runs the ac bench once at every crossing that the specification's ranges
 allow rather than at its corners: each res corner against each cap corner, at -40, 27 and 125 C
@@ -76,6 +87,48 @@ def crossings(netlist, folder=FOLDER, workers=None, limits=LIMITS):
     return nominal, [row for row in rows if not row.get("samples")]
 
 
+MODEL_SUFFIX = "/model"
+
+
+def model_corners(corners):
+    """The sizing's model corners as (name, corner, element scales) on the specification's corners."""
+    from . import devices
+    typical = [name for name, c in corners.items() if c.get("res", "typ") == "typ" and c.get("cap", "typ") == "typ"]
+    if len(typical) != 1:
+        raise ValueError("the model corners need exactly one typical corner, and there are %d" % len(typical))
+    found = [(name + devices.HALF_RS, corner, dict(Rs=0.5, Rw=0.5)) for name, corner in corners.items()]
+    found += [(name, corners[typical[0]], dict(Lw=scale)) for name, scale in devices.WIRE_L_CORNERS]
+    found += [(name, corners[typical[0]], dict(Rw=scale)) for name, scale in devices.STACK_R_CORNERS]
+    return found
+
+
+def scaled_netlist(text, scales):
+    """The netlist with the value of every wire L (Lw_), wire R (Rw_) or spiral Rs (RsL...) scaled."""
+    lines, counts = [], {key: 0 for key in scales}
+    for line in text.splitlines():
+        words = line.split()
+        key = None
+        if words and words[0].startswith("Lw_"):
+            key = "Lw"
+        elif words and words[0].startswith("Rw_"):
+            key = "Rw"
+        elif words and words[0].startswith("RsL"):
+            key = "Rs"
+        if key is None or key not in scales:
+            lines.append(line)
+            continue
+        try:
+            value = float(words[3])
+        except (IndexError, ValueError):
+            raise ValueError("unreadable value in %s" % line)
+        counts[key] += 1
+        lines.append(" ".join(words[:3] + ["%.6g" % (value * scales[key])] + words[4:]))
+    missing = sorted(key for key, count in counts.items() if count == 0)
+    if missing:
+        raise ValueError("the netlist holds no element of %s to scale" % ", ".join(missing))
+    return "\n".join(lines) + "\n"
+
+
 def deck(netlist, corner, seed=None):
     """The ac bench with its models, the corner's temperature and, for a sample, the mismatch libraries."""
     models = spice.kit_models()
@@ -99,7 +152,7 @@ def _run(job):
     return spice.printed(output, FIGURES, folder)
 
 
-def simulate(netlist, samples=40, seed=1, folder=FOLDER, workers=None, limits=LIMITS):
+def simulate(netlist, samples=40, seed=1, folder=FOLDER, workers=None, limits=LIMITS, with_model=True):
     """Figures at every corner, and of every mismatch sample at the Monte Carlo row's corners."""
     corners, rows = specification(limits)
     if not Path(netlist).is_file():
@@ -114,15 +167,24 @@ def simulate(netlist, samples=40, seed=1, folder=FOLDER, workers=None, limits=LI
         for sample in range(samples):
             jobs.append((deck(netlist, corners[name], seed + sample), Path(folder) / ("%s_mc%03d" % (name, sample))))
             keys.append((name, sample))
+    text = Path(netlist).read_text()
+    for name, corner, scales in model_corners(corners) if with_model else ():
+        variant = Path(folder) / ("%s.spice" % name)
+        variant.parent.mkdir(parents=True, exist_ok=True)
+        variant.write_text(scaled_netlist(text, scales))
+        jobs.append((deck(variant, corner), Path(folder) / name))
+        keys.append((name, "model"))
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(_run, jobs))
-    nominal, mismatch = {}, {}
+    nominal, mismatch, model = {}, {}, {}
     for (name, sample), figures in zip(keys, results):
         if sample is None:
             nominal[name] = figures
+        elif sample == "model":
+            model[name] = figures
         else:
             mismatch.setdefault(name, []).append(figures)
-    return nominal, mismatch, rows
+    return nominal, mismatch, rows, model
 
 
 def statistic(values, kind):
@@ -156,14 +218,22 @@ def judge(nominal, mismatch, rows):
     return verdicts
 
 
-def report(netlist, nominal, mismatch, verdicts, samples, seed, command):
+def judge_model(model, rows):
+    """Every row without samples over the model corners, named ROW/model."""
+    verdicts = judge(model, {}, [row for row in rows if not row.get("samples")])
+    return [(name + MODEL_SUFFIX, *rest) for name, *rest in verdicts]
+
+
+def report(netlist, nominal, mismatch, verdicts, samples, seed, command, model=None):
     lines = ["<!-- Generated by `%s`; rerun it rather than editing this file. -->" % command,
              "# qaf after extraction, with the wires, in our own simulation",
              "",
              "benches/qaf_ac.sp on %s at every corner of the locked specification, with the kit's models, our spiral "
-             "model and the corner's temperature, and the Monte Carlo row with %d samples at each of its corners "
-             "(the kit's mismatch libraries, ngspice seeds %d to %d). The command cannot take this netlist (see "
-             "signoff/pending), so this run stands in for its spec check." % (netlist, samples, seed, seed + samples - 1),
+             "model and the corner's temperature, %s. The command cannot take this netlist (see signoff/pending), so "
+             "this run stands in for its spec check." % (netlist, "and the Monte Carlo row with %d samples at each of "
+                                                         "its corners (the kit's mismatch libraries, ngspice seeds %d "
+                                                         "to %d)" % (samples, seed, seed + samples - 1) if samples
+                                                         else "without the Monte Carlo row"),
              "",
              "| row | worst | where | limit | verdict |",
              "|---|---|---|---|---|"]
@@ -174,6 +244,16 @@ def report(netlist, nominal, mismatch, verdicts, samples, seed, command):
     for name, values in nominal.items():
         lines.append("| %s | %.3f | %.4f | %.4f |" % (name, values["phase_error_deg"], values["gain_error"],
                                                      values["gain_mean"]))
+    if model:
+        lines += ["", "## The sizing's model corners", "",
+                  "The same netlist with the metal's series resistance halved at every corner (the spirals' Rs and "
+                  "every drawn branch, stacks and heads included), the wires' inductance 20 % low and high, and every "
+                  "drawn branch 25 % more resistive, the last three at typical. These are our own corners, not the "
+                  "specification's, and a row missed here is held as ROW/model.", "",
+                  "| corner | phase error (deg) | gain error | mean gain |", "|---|---|---|---|"]
+        for name, values in model.items():
+            lines.append("| %s | %.3f | %.4f | %.4f |" % (name, values["phase_error_deg"], values["gain_error"],
+                                                         values["gain_mean"]))
     return "\n".join(lines) + "\n"
 
 
@@ -212,10 +292,10 @@ def pending_rows(path=PENDING):
     return rows
 
 
-def verdict(verdicts, pending):
+def verdict(verdicts, pending, judged_only=False):
     """The binding rows that fail the run: missed and not pending, or pending and met (a stale row)."""
     names = {name for name, *_ in verdicts}
-    unknown = sorted(pending - names)
+    unknown = [] if judged_only else sorted(pending - names)
     failed = ["%s: pending but no such row" % name for name in unknown]
     for name, value, where, limit, met, stretch in verdicts:
         if stretch:
@@ -235,6 +315,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--crossings", action="store_true")
     parser.add_argument("--pending", default=str(PENDING))
+    parser.add_argument("--corners-only", action="store_true")
     arguments = parser.parse_args(argv)
     argv = sys.argv[1:] if argv is None else list(argv)
     command = " ".join(["python -m boa_phase.resim"] + argv)
@@ -242,23 +323,29 @@ def main(argv=None):
         if arguments.crossings:
             nominal, rows = crossings(arguments.netlist)
             verdicts = judge(nominal, {}, rows)
+        elif arguments.corners_only:
+            nominal, _, rows, model = simulate(arguments.netlist, 0, arguments.seed, with_model=False)
+            mismatch = {}
+            rows = [row for row in rows if not row.get("samples")]
+            verdicts = judge(nominal, {}, rows)
         else:
-            nominal, mismatch, rows = simulate(arguments.netlist, arguments.samples, arguments.seed)
-            verdicts = judge(nominal, mismatch, rows)
+            nominal, mismatch, rows, model = simulate(arguments.netlist, arguments.samples, arguments.seed)
+            verdicts = judge(nominal, mismatch, rows) + judge_model(model, rows)
     except (spice.SpiceError, ValueError, KeyError) as error:
         sys.stderr.write("resim: %s\n" % error)
         return 1
     if arguments.crossings:
         text = crossing_report(arguments.netlist, nominal, verdicts, command)
     else:
-        text = report(arguments.netlist, nominal, mismatch, verdicts, arguments.samples, arguments.seed, command)
+        text = report(arguments.netlist, nominal, mismatch, verdicts, arguments.samples, arguments.seed, command,
+                      model)
     sys.stdout.write(text)
     if arguments.out:
         Path(arguments.out).write_text(text)
     if arguments.crossings:
         return 0
     try:
-        failed = verdict(verdicts, pending_rows(arguments.pending))
+        failed = verdict(verdicts, pending_rows(arguments.pending), judged_only=arguments.corners_only)
     except ValueError as error:
         sys.stderr.write("resim: %s\n" % error)
         return 1

@@ -13,8 +13,16 @@ study, `doc/corner-study.md`), with two of the kit's inductor2 spirals, rppd and
 by the package's floorplan with its wires, over the specification's nine corners and four of
 our own for the spirals. It writes `designs/qaf.sizing.toml` and, with `--report`,
 `runs/qaf-sizing.md` (how it works: `doc/sg13g2-sizing.md`). The block's schematic
-(`xschem/qaf.sch`) is drawn from that file, and `signoff run` measures every row on it
-(`runs/qaf-schematic.md`). Its layout comes next.
+(`xschem/qaf.sch`) is drawn from that file, and so is its layout: `make layout` draws the
+block in Magic from the sizing's floorplan, and `make pex` extracts it twice, as Magic's
+netlist with the spirals put back (the cell's `extracted` netlist for `signoff run`) and as
+our netlist with the drawn wires' resistance, inductance and coupling added
+(`doc/qaf-layout.md`). The command cannot take the netlist with the wires, so `make resim`
+runs the specification's rows on it at the nine corners and under mismatch and fails on a
+missed row, `make views` sets the block's figures at typical in every view beside the
+sizing's own, and `make crossings` (outside `make test`) runs the crossings of the
+specification's ranges (`runs/qaf-extracted.md`, `runs/qaf-views.md`,
+`runs/qaf-crossings.md`).
 
 Under the block lie the central cells, each with a schematic, a layout, an extracted netlist
 and a characterisation at 19.5 GHz, and the package core: two families of networks (the ring
@@ -28,6 +36,7 @@ ideal networks against a capacitance or a Touchstone load, on the specification'
 | `spiral_150p` | one kit inductor2 spiral, 1 turn, w 8 um, d 66 um | `xschem/spiral_150p.sch` | kit KLayout PCell, placed by `layout/spiral.tcl` |
 | `spiral_500p` | one kit inductor2 spiral, 2 turns, w 6 um, d 60 um | `xschem/spiral_500p.sch` | kit KLayout PCell, placed by `layout/spiral.tcl` |
 | `rc_test` | one rppd (w 6 um, l 2 um) and one cap_cmim (10 um by 10 um) | `xschem/rc_test.sch` | Magic's device generators, `layout/rc_test.tcl` |
+| `qaf` | the block: two inductor2 spirals, four rppd, two cap_cmim and their wires | `xschem/qaf.sch` | drawn from the sizing's floorplan by `layout/qaf.tcl` |
 
 The kit ships no model for its spiral, so `models/sg13g2_spiral.lib` is our own lumped
 model of it (see `doc/spiral-model.md`), and `xschem/spiral.sym` is our own symbol for it.

@@ -64,8 +64,9 @@ then:
   terminals, half to each. Without this the poly's capacitance stood in the netlist twice,
   once in the model and once in Magic's heads and body node. With postsim=1 the kit's model
   also takes 4.5 ohm um / w off each head for the contact resistance that an extraction
-  with resistance would add; ours adds no resistance below the wires, so an rppd reads
-  9 ohm um / w low (2.6 ohm on a 3.5 um wide R of about 170 ohm);
+  with resistance would add. This netlist adds no resistance, so here an rppd reads
+  9 ohm um / w low (4.4 ohm on the 2.05 um wide R, 0.4 ohm on each Raux); the netlist
+  with the wires puts the contacts back;
 - gives metal on no device 1e15 ohm to ground, as the command's own extraction does.
 
 This netlist holds no wire resistance, inductance or coupling.
@@ -81,7 +82,10 @@ floorplan's, not a copy of it (design review Y2). `layout/pex_wired.py` then spl
 net of `qaf.spice` into those branches, each an R (at 19.5 GHz, with the metals' skin
 factor) and an L, couples every inductance to every other (the spirals with their model's
 Ls, written out as Rs, L and Cs with the model's values) and lumps Magic's capacitance of
-a net at its junction. `build/pex/qaf_wires.md` sets the drawn wires beside the
+a net at its junction. Every branch's R carries TopMetal2's skin-corrected temperature
+coefficient (about 1990 ppm/K), stacks and heads included, and every rppd gets back the
+contact of each head that the kit's model leaves out under postsim=1 (4.5 ohm um / w at
+-950 ppm/K, the kit's own values). `build/pex/qaf_wires.md` sets the drawn wires beside the
 floorplan's.
 
 ## What the sign-off judges, and what stands in
@@ -95,9 +99,20 @@ their figures. `make resim` stands in: `python -m boa_phase.resim` runs
 `benches/qaf_ac.sp` on `qaf_wired.spice` at the specification's nine corners with the
 kit's libraries and our spiral model, and the Monte Carlo row with 40 samples at each of
 its five corners (the kit's mismatch libraries, ngspice seeds 1 to 40, set by
-`.options seed`, which the kit's parameters draw from while the circuit is read), and
-fails on a missed row that `signoff/pending` does not hold as `boa:resim:ROW`. It is part
-of `make test`.
+`.options seed`, which the kit's parameters draw from while the circuit is read). It also
+runs the sizing's own model corners on the same netlist: every corner with the metal's
+series resistance halved (both spirals' Rs and every drawn branch, whose stacks and heads
+cannot be told apart from its metal there, so this is harsher than the sizing's corner),
+the wires' inductance 20 % low and high, and every drawn branch 25 % more resistive, the
+last three at typical. Each row is judged over those as ROW/model. The run fails on a
+missed row that `signoff/pending` does not hold as `boa:resim:ROW`, and on a row held
+there that is met. It is part of `make test`.
+
+At the nine corners every row is met after extraction. At the model corners the phase
+row is missed (4.55 deg with the metal's resistance halved, 4.20 deg with the wires'
+inductance 20 % high, runs/qaf-extracted.md), where the sizing's own network gives
+3.18 deg, so the drawn block is more sensitive to its wires than the network it was
+sized on. That row stands on `signoff/pending`.
 
 ## The views at typical
 
@@ -127,7 +142,9 @@ error at typical. Its steps found, in the sizing's network:
 
 and in the extraction, the rppd poly counted twice (above).
 
-What is left between the two is in runs/qaf-views.md; the drawn paths' resistance reads
+What is left between the two at typical is in runs/qaf-views.md. The check covers typical
+only, and the design review found the two parting by up to 0.7 deg at the specification's
+corners (pending); the drawn paths' resistance reads
 10 to 20 % above the sizing's count of cuts and strips (the skin effect in the stacks and
 the crowding where a wire enters a stack), which is why the sizing now holds a corner with
 that resistance 25 % high.
@@ -138,8 +155,24 @@ that resistance 25 % high.
 layout script, and `tests/faults/cmim_halved.patch` draws CN at half its length. Each
 rebuilds with `make layout pex` in the command's copy. The entries with `fails =
 "spec:gain_error"` and `fails = "spec:phase_error"` are judged by the command on
-`qaf.spice`; the entries with `command = "make resim"` are judged by our run on the netlist
-with the wires. What each shows is in `signoff/pending` where it does not fail its row.
+`qaf.spice`, where both rows already fail without the fault, so the command reports that
+they can catch nothing and both stand on `signoff/pending`. The entries with `command =
+"make resim-corners"` are judged by our run on the netlist with the wires at the nine corners, where the layout
+extraction writes what is drawn: CN keeps its drawn size, and the bar becomes a drawn
+branch from head to head of each Raux with its own R and L.
+
+Our run on each fault's wired netlist (built in a copy of the tree, as the faults check does):
+
+| fault | phase error (deg) | gain error | mean gain | named row |
+|---|---|---|---|---|
+| none | 2.55 | 0.133 | 0.809 | |
+| both Raux shorted | 38.81 | 0.267 | 0.748 | gain_error fails (0.267 against 0.25) |
+| CN at half its length | 4.23 | 0.160 | 0.785 | phase_error fails (4.23 against 4) |
+
+Both catches are narrow. In the sizing's own model both Raux shorted give 0.299 and CN
+halved 3.45 deg, inside the phase row (runs/qaf-sizing.md), so the cmim fault is caught only
+because the drawn block is more sensitive than the sizing's network (see the model corners
+above). The figures come from `make resim` run in a copy of the tree with each patch applied and built with `make layout pex` (runs/qaf-fault-raux_short.md, runs/qaf-fault-cmim_halved.md).
 
 ## The crossings
 

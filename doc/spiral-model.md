@@ -148,7 +148,13 @@ The effective depth of the substrate under the winding, h_sub = 50 µm, is our a
 
 Magic does not extract a spiral, and a flattened spiral is one net from LA to LB. Our extraction (`layout/pex_cut.py`, `layout/pex.tcl` and `layout/pex_netlist.py`, run by `make pex`) therefore flattens the layout, cuts the TopMetal2 of every spiral across its electrical midpoint (the top side for an odd count of turns, the outer bottom side for an even count), lets Magic extract that, and puts each spiral back as one `inductor2` instance with `postsim=1` between the nets at its two pins.
 
-With postsim=1 the model keeps Rs, Ls and Cs and drops Cox, Csi and Rsi (the ngspice file sets Cox and Csi to zero, which leaves Rsi with no path to the pins). Our extraction (`layout/pex_netlist.py`) writes each spiral's substrate branch itself, with the model's Cox from each pin to an inner node and Rsi in parallel with Csi from there to the substrate net, using `element_values` of the exact geometry, in place of Magic's capacitance of the spiral metal: Magic's capacitance from each pin net to the substrate, less the model's Cox, stays as a plain capacitor, and the builder fails where Magic's is below 80 % of Cox, because then the fringe has been lost. It also leaves out Magic's coupling between a spiral's own two nets, because Cs stands for it and because the midpoint cut's own sidewall is part of it. The extracted spiral therefore has the schematic's shunt branch, and Magic adds only the spiral's coupling to other wiring and what it sees beyond the model's Cox (`runs/extract.md`).
+With postsim=1 the model keeps Rs, Ls and Cs and drops Cox, Csi and Rsi (the ngspice file sets Cox and Csi to zero, which leaves Rsi with no path to the pins). Our extraction (`layout/pex_netlist.py`) writes each spiral's substrate branch itself, with the model's Cox from each pin to an inner node and Rsi in parallel with Csi from there to the substrate net, using `element_values` of the exact geometry.
+
+What of Magic's capacitance belongs to the spiral metal is measured, not assumed. `layout/pex_cut.py` also writes every spiral alone, cut the same way, and Magic extracts that too. On each pin net of the whole layout, Magic's capacitance to the substrate less the spiral alone's stays as a plain capacitor (wires, device terminals and plates on that net), and the same holds between the spiral's two nets. The builder fails where the spiral alone gives less than 80 % of the model's Cox, because then the cut has lost the fringe, and where the whole layout gives a pin net less than 80 % of the spiral alone. The extracted spiral therefore has the schematic's shunt branch, and Magic adds only what lies beyond the spiral metal (`runs/extract.md`).
+
+An rppd is written with `postsim=1` as well, because Magic extracts the poly's capacitance to the substrate and the kit's model would otherwise add it a second time. Magic gives the resistor body a node of its own, which our builder folds onto the two terminals, half to each. Note that with `postsim=1` the kit's model also takes 4.5 ohm um off each head for the contact resistance that a resistance extraction would add. Ours adds none below the wires, so an rppd of width w reads 9 ohm um / w low (0.4 ohm on the 22.74 um Raux of the qaf block, 4.4 ohm on its 2.05 um R).
+
+For a block, `layout/wire_inductance.py` follows the drawn top-metal wires of each net and gives each piece its resistance and partial inductance, with the mutual inductance between every pair of pieces and spirals, and `layout/pex_wired.py` adds them to this netlist as `build/pex/qaf_wired.spice`. The layout of the block and that netlist are described in the qaf layout document.
 
 ## Range
 

@@ -5,37 +5,37 @@ benches/qaf_ac.sp on build/pex/qaf_wired.spice, run once outside CI at each res 
 
 | row | worst | where | limit | verdict |
 |---|---|---|---|---|
-| phase_error | 1.969 | res_wcs_cap_bcs_-40 | at most 4 | met |
-| gain_error | 0.131 | res_wcs_cap_wcs_-40 | at most 0.25 | met |
-| mean_gain | 0.8085 | res_wcs_cap_bcs_-40 | at least 0.7 | met |
-| gain_error_stretch (stretch) | 0.131 | res_wcs_cap_wcs_-40 | at most 0.17 | met |
+| phase_error | 2.552 | res_wcs_cap_bcs_125 | at most 4 | met |
+| gain_error | 0.1328 | res_wcs_cap_wcs_125 | at most 0.25 | met |
+| mean_gain | 0.8091 | res_wcs_cap_bcs_125 | at least 0.7 | met |
+| gain_error_stretch (stretch) | 0.1328 | res_wcs_cap_wcs_125 | at most 0.17 | met |
 
 | crossing | phase error (deg) | gain error | mean gain |
 |---|---|---|---|
-| res_bcs_cap_bcs_-40 | 1.390 | 0.0968 | 0.8099 |
-| res_bcs_cap_bcs_27 | 1.313 | 0.0943 | 0.8112 |
-| res_bcs_cap_bcs_125 | 1.395 | 0.0910 | 0.8128 |
-| res_bcs_cap_typ_-40 | 1.464 | 0.1146 | 0.8156 |
-| res_bcs_cap_typ_27 | 1.520 | 0.1121 | 0.8169 |
-| res_bcs_cap_typ_125 | 1.604 | 0.1089 | 0.8186 |
-| res_bcs_cap_wcs_-40 | 1.634 | 0.1295 | 0.8205 |
-| res_bcs_cap_wcs_27 | 1.691 | 0.1271 | 0.8218 |
-| res_bcs_cap_wcs_125 | 1.778 | 0.1239 | 0.8235 |
-| res_typ_cap_bcs_-40 | 1.639 | 0.0961 | 0.8092 |
-| res_typ_cap_bcs_27 | 1.071 | 0.0938 | 0.8105 |
-| res_typ_cap_bcs_125 | 0.924 | 0.0909 | 0.8120 |
-| res_typ_cap_typ_-40 | 1.424 | 0.1142 | 0.8153 |
-| res_typ_cap_typ_27 | 0.870 | 0.1119 | 0.8165 |
-| res_typ_cap_typ_125 | 0.962 | 0.1091 | 0.8181 |
-| res_typ_cap_wcs_-40 | 1.249 | 0.1292 | 0.8204 |
-| res_typ_cap_wcs_27 | 1.031 | 0.1270 | 0.8217 |
-| res_typ_cap_wcs_125 | 1.126 | 0.1242 | 0.8233 |
-| res_wcs_cap_bcs_-40 | 1.969 | 0.0976 | 0.8085 |
-| res_wcs_cap_bcs_27 | 1.520 | 0.0956 | 0.8097 |
-| res_wcs_cap_bcs_125 | 1.637 | 0.0934 | 0.8111 |
-| res_wcs_cap_typ_-40 | 1.769 | 0.1158 | 0.8148 |
-| res_wcs_cap_typ_27 | 1.328 | 0.1138 | 0.8160 |
-| res_wcs_cap_typ_125 | 1.446 | 0.1117 | 0.8175 |
-| res_wcs_cap_wcs_-40 | 1.605 | 0.1310 | 0.8202 |
-| res_wcs_cap_wcs_27 | 1.169 | 0.1290 | 0.8214 |
-| res_wcs_cap_wcs_125 | 1.286 | 0.1270 | 0.8229 |
+| res_bcs_cap_bcs_-40 | 1.743 | 0.0956 | 0.8106 |
+| res_bcs_cap_bcs_27 | 1.217 | 0.0940 | 0.8111 |
+| res_bcs_cap_bcs_125 | 1.337 | 0.0940 | 0.8108 |
+| res_bcs_cap_typ_-40 | 1.945 | 0.1134 | 0.8164 |
+| res_bcs_cap_typ_27 | 1.422 | 0.1119 | 0.8169 |
+| res_bcs_cap_typ_125 | 1.121 | 0.1119 | 0.8166 |
+| res_bcs_cap_wcs_-40 | 2.113 | 0.1284 | 0.8214 |
+| res_bcs_cap_wcs_27 | 1.591 | 0.1269 | 0.8218 |
+| res_bcs_cap_wcs_125 | 0.977 | 0.1269 | 0.8216 |
+| res_typ_cap_bcs_-40 | 1.701 | 0.0947 | 0.8100 |
+| res_typ_cap_bcs_27 | 1.125 | 0.0939 | 0.8104 |
+| res_typ_cap_bcs_125 | 1.865 | 0.0953 | 0.8100 |
+| res_typ_cap_typ_-40 | 1.491 | 0.1128 | 0.8161 |
+| res_typ_cap_typ_27 | 0.910 | 0.1120 | 0.8165 |
+| res_typ_cap_typ_125 | 1.663 | 0.1134 | 0.8162 |
+| res_typ_cap_wcs_-40 | 1.376 | 0.1278 | 0.8213 |
+| res_typ_cap_wcs_27 | 0.901 | 0.1272 | 0.8217 |
+| res_typ_cap_wcs_125 | 1.494 | 0.1286 | 0.8214 |
+| res_wcs_cap_bcs_-40 | 2.032 | 0.0959 | 0.8093 |
+| res_wcs_cap_bcs_27 | 1.655 | 0.0961 | 0.8096 |
+| res_wcs_cap_bcs_125 | 2.552 | 0.0993 | 0.8091 |
+| res_wcs_cap_typ_-40 | 1.836 | 0.1141 | 0.8156 |
+| res_wcs_cap_typ_27 | 1.466 | 0.1144 | 0.8159 |
+| res_wcs_cap_typ_125 | 2.363 | 0.1176 | 0.8154 |
+| res_wcs_cap_wcs_-40 | 1.676 | 0.1293 | 0.8211 |
+| res_wcs_cap_wcs_27 | 1.309 | 0.1296 | 0.8213 |
+| res_wcs_cap_wcs_125 | 2.204 | 0.1328 | 0.8209 |

@@ -71,4 +71,4 @@ The schematic holds the devices only. The same devices with no wire and no coupl
 
 At typical, the scikit-rf circuit of the device equivalents (no wire, no coupling) gives 13.966 deg, 0.2904 and 0.8543, and ngspice on the kit's own rppd and cap_cmim with our spiral model gives 13.984 deg, 0.2901 and 0.8544 (tolerance 0.5 deg and 1 %).
 
-Not in this sizing: mismatch (the Monte Carlo runs in the sign-off), the capacitance between wires that run side by side, the inductance of the via stacks' vertical runs, and the poly contacts' resistance, which the kit's rppd model holds in its heads.
+Not in this sizing: mismatch (the Monte Carlo runs in the sign-off), the capacitance between wires that run side by side, a temperature coefficient of the via stacks, and a corner on the spirals' turn-to-turn capacitance.

@@ -19,7 +19,7 @@ FLOORPLAN := $(PYTHON) -m boa_phase.floorplan $(SIZING)
 GEOMETRY_spiral_150p := -rd w=8u -rd s=2.1u -rd d=66u -rd nr=1
 GEOMETRY_spiral_500p := -rd w=6u -rd s=2.1u -rd d=60u -rd nr=2
 
-.PHONY: run test lock netlists layout pex resim resim-corners views crossings char study check-optimum check-reference signoff unit \
+.PHONY: run test lock netlists layout rules pex resim resim-corners views crossings char study check-optimum check-reference signoff unit \
 	pending clean
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -27,7 +27,7 @@ GEOMETRY_spiral_500p := -rd w=6u -rd s=2.1u -rd d=60u -rd nr=2
 run: pex
 	$(PYTHON) -m boa_phase.characterise
 
-test: netlists layout pex resim views unit check-optimum check-reference signoff pending
+test: netlists layout rules pex resim views unit check-optimum check-reference signoff pending
 
 # the locked specification from the shared lock, run outside CI; the lock check compares it
 lock:
@@ -76,6 +76,13 @@ build/gds/qaf_magic.gds: layout/qaf.tcl build/gds/qaf_plan.tcl build/gds/qaf_LP_
 
 build/gds/qaf.gds: build/gds/qaf_magic.gds layout/add_extblock.py
 	klayout -zz -rd gds=$< -rd out=$@ -r layout/add_extblock.py
+
+# our own measurement of LU.b and the wide-line spacings on every built layout; a violation fails
+rules: $(CELLS:%=build/rules/%.md)
+
+build/rules/%.md: build/gds/%.gds layout/rules.py
+	@mkdir -p build/rules
+	$(or $(PYTHON_EXE),$(error PYTHON_EXE names no Python with the klayout module)) layout/rules.py $< $* --out $@
 
 # our extraction of the spiral cells and the block: cut, Magic, then the spirals back in;
 # for the block also the wires' R and L from the drawn metal

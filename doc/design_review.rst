@@ -18,7 +18,8 @@ extraction in ``runs/qaf-views.md``. Q1 to Q9 come from a review of the layout s
 document, the SG13G2 sizing, the spiral model's extracted netlists and the runs of the layout step), made by
 a reader with no part in it who was given the specification, the plan and those documents, and who ran
 copies of the wired netlist in ngspice at the nine corners. Figures of Q1 to Q9 that no run of ours
-repeated are marked as the review's. A finding whose cover is a later part stays on ``signoff/pending``
+repeated are marked as the review's. U1 to U3 were found when our rule script was set beside the kit's
+KLayout deck (``runs/rules.md``). A finding whose cover is a later part stays on ``signoff/pending``
 until that part lands.
 
 .. list-table::
@@ -628,3 +629,29 @@ until that part lands.
      - Say so where the Monte Carlo row is reported.
      - A finding in the kit's file, which we do not touch; listed as
        ``boa:kit:rppd_mismatch_offset``.
+   * - U1
+     - The kit's deck keeps for LU.b only N+ shapes that touch none of its grown ties, and
+       grows the ties by an octagon that reaches 21.7 um diagonally, so an N+ strip that
+       starts near a tie passes however far it reaches.
+     - low (our blocks hold no N+ active)
+     - Our own script judges every part of the N+ area against a growth inside the 20 um
+       circle.
+     - ``layout/rules.py`` with ``tests/test_rules.py`` (a strip whose far end lies 19.9
+       and 20.1 um away, points at 22.5 and 45 degrees), on every built layout by ``make
+       rules``. The deck's looseness is a find in the kit's file, listed as
+       ``boa:kit:lu_b_whole_shapes``.
+   * - U2
+     - The kit's deck measures the wide-line spacings of the metals against the metal's
+       own wide parts with shielding on, so two wide lines facing each other shield the
+       pair and a 0.2 um space between two 0.5 um Metal1 lines passes.
+     - low (our layouts have no such pair, ``runs/rules.md``)
+     - Our script measures without shielding.
+     - ``tests/test_rules.py`` (two wide lines reported once) and the planted layout of
+       ``runs/rules.md``. Listed as ``boa:kit:wide_line_shielding``.
+   * - U3
+     - The plan's Metal1 rule (0.22 um beside a line wider than 0.3 um) has no run
+       condition, where the kit's M1.e asks for a run above 1 um.
+     - low
+     - The limit is kept as the plan writes it, so our script is stricter on Metal1 than
+       the kit's deck, and the difference is stated.
+     - ``layout/rules.py`` (run 0 on M1.e) and ``runs/rules.md``.

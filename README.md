@@ -71,6 +71,11 @@ The package's command line:
 | `boa-phase netlist TOPOLOGY --out FILE` | a SPICE subcircuit of a topology at its published values, or its sizing for no load |
 | `boa-phase schematic TOPOLOGY --out FILE` | the same as an xschem schematic, drawn in the network's own shape; with `--sizing FILE` the block with the kit's devices |
 
+`make rules` measures two of the kit's rules with our own KLayout script, `layout/rules.py`, on every
+layout the Makefile builds: LU.b (every part of an N+ area outside a well within 20 um of a substrate
+tie) and the spacings beside wide lines on Metal1 to Metal5 and TopMetal2. It fails on a violation, is
+part of `make test`, and is set beside the kit's own deck in `runs/rules.md`.
+
 `make check-optimum` holds what a small search reports against the reference. `make study` reruns the
 studies (variants, corners, hand sizing, convergence and the robustness study of other bands and loads,
 `runs/robustness.md`) and the throughput benchmark; they take minutes and are not part of `make test`. A

@@ -7,13 +7,13 @@ benches/char.sp at 19.5 GHz and 27 C, typical models (res_typ, cap_typ), run on 
 |---|---|---|---|---|
 | spiral_150p | L (pH) | 170 | 170 | 1.0000 |
 | spiral_150p | series R (ohm) | 1.964 | 1.964 | 1.0000 |
-| spiral_150p | Q | 10.34 | 10.33 | 0.9992 |
-| spiral_150p | shunt C at LA (fF) | 4.858 | 5.178 | 1.0658 |
-| spiral_150p | shunt C at LB (fF) | 4.858 | 5.178 | 1.0658 |
+| spiral_150p | Q | 10.34 | 10.34 | 1.0000 |
+| spiral_150p | shunt C at LA (fF) | 4.858 | 4.858 | 1.0000 |
+| spiral_150p | shunt C at LB (fF) | 4.858 | 4.858 | 1.0000 |
 | spiral_500p | L (pH) | 554.2 | 554.2 | 1.0000 |
 | spiral_500p | series R (ohm) | 6.185 | 6.185 | 1.0000 |
-| spiral_500p | Q | 9.92 | 9.515 | 0.9592 |
-| spiral_500p | shunt C at LA (fF) | 5.853 | 10.48 | 1.7904 |
-| spiral_500p | shunt C at LB (fF) | 5.853 | 12.86 | 2.1974 |
+| spiral_500p | Q | 9.92 | 9.92 | 1.0000 |
+| spiral_500p | shunt C at LA (fF) | 5.853 | 5.853 | 1.0000 |
+| spiral_500p | shunt C at LB (fF) | 5.853 | 5.853 | 1.0000 |
 | rc_test | rppd R (ohm) | 98.16 | 98.16 | 1.0000 |
 | rc_test | cap_cmim C (fF) | 151.6 | 152.5 | 1.0059 |

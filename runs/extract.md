@@ -2,9 +2,9 @@
 
 These are runs of `signoff extract` on each central cell, kept as the command printed
 them. The first were made on 2026-12-23 from a clean build (`make layout pex`), with
-`signoff 1.6c`, Magic 8.3.629 and KLayout 0.30.8, and the section Now was run again on
+`signoff 1.6c`, Magic 8.3.629 and KLayout 0.30.8, and the section With the fringe kept was run again on
 2026-12-24 after our extraction kept the spirals' fringe and substrate branch. The command's characterisation of the
-same netlists is in `runs/characterisation.md`.
+same netlists is in `runs/characterisation.md`, and the section With the spiral alone gives the present rule.
 
 ## Before our own extraction
 
@@ -28,7 +28,7 @@ terminals (LA, LB and the substrate), which is what the kit's KLayout LVS deck e
 so our model subcircuit carries that name and those terminals. For cells with an
 inductor2 the command's LVS runs the kit's KLayout deck, and it matches both spiral cells.
 
-## Now
+## With the fringe kept
 
 Our netlists for the spiral cells come from `layout/pex_netlist.py`. `layout/pex_cut.py`
 removes the PCell's nofill layers (1, 5, 8, 10, 30, 50, 67, 126 and 134 on datatype 23)
@@ -116,3 +116,24 @@ build/extracted/rc_test.spice:
     Cw14 r_b vss 1.507e-15
     Rfloat0 net_n3_n1 0 1e15
     .ends rc_test
+
+## With the spiral alone
+
+Since the layout of the qaf block, `layout/pex_netlist.py` takes off Magic's extraction of
+each spiral alone (cut the same way) rather than the model's Cox, so that the model's Cox
+and Cs are counted once and only what lies beyond the spiral metal stays (the spiral model
+document, section Extracted netlists). For a cell that holds nothing but the spiral, the
+whole layout and the spiral alone are the same metal, so nothing of Magic's stays, and the
+extracted spiral is the model's device with its substrate branch. This was run on
+2026-12-24 with `make pex` (`build/pex/spiral_500p.spice`):
+
+    * Magic gives 12.8581f between LA and LB, of which the spiral metal's own 12.8581f is left out
+    * Magic gives 20.4767f from LA to vss, of which the spiral metal's own 20.4767f is left out
+    * Magic gives 22.859f from LB to vss, of which the spiral metal's own 22.859f is left out
+    * L1 w=6u s=2.1u d=60u nr_r=2: Magic gives the spiral alone LA 20.4767f and LB 22.859f to the substrate and 12.8581f between them, the model's Cox is 15.8508f a side
+
+The 29 % and 44 % by which Magic exceeds the model's Cox on the two-turn spiral are no
+longer kept as capacitors to vss; the characterisation of both spiral cells now gives the
+schematic's figures after extraction (`runs/characterisation.md`). Which of the two counts
+is nearer the silicon was not settled, since no EM solve was run, and the design review
+keeps the spirals' turn-to-turn capacitance open.

@@ -25,6 +25,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "src"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pex_netlist  # noqa: E402
 from boa_phase.inductor import (TM2_SHEET, TM2_TC, TM2_THICKNESS, element_values,  # noqa: E402
                                 skin_temperature_coefficient)
 
@@ -46,17 +48,9 @@ class WiringError(Exception):
 
 def read_lines(path):
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise WiringError("%s: %s" % (path, error.strerror))
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    return lines
+        return pex_netlist.read_lines(path)
+    except pex_netlist.ExtractionError as error:
+        raise WiringError(str(error))
 
 
 def number(text, where):

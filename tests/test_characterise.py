@@ -127,3 +127,15 @@ def test_bad_prints_fail(output, message):
 
 def test_prints_are_read():
     assert spice.printed("x\nl = 1.5e-10\nq = 3\n", ["l", "q"]) == {"l": 1.5e-10, "q": 3.0}
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    return characterise.measure("extracted", tmp_path_factory.mktemp("extracted_shunt"))
+
+
+@pytest.mark.parametrize("cell", ["spiral_150p", "spiral_500p"])
+@pytest.mark.parametrize("pin", ["ca", "cb"])
+def test_the_extracted_shunt_capacitance_is_within_10_percent_of_the_schematic(schematic, extracted, cell, pin):
+    key = "%s_%s_ff" % (cell, pin)
+    assert extracted[key] == pytest.approx(schematic[key], rel=0.10)

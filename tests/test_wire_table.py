@@ -105,8 +105,7 @@ def with_extra(path, kind):
                                 "end": "RAUXP.2", "kind": kind, "r_ac": 1.09, "length": 13.4})
     for row in result["matrix"]:
         row.append(0.0)
-    result["matrix"].append([0.0] * (len(result["matrix"]) - 0) + [1.44e-12])
-    result["matrix"][-1] = result["matrix"][-1][-len(result["inductors"]):]
+    result["matrix"].append([0.0] * len(result["matrix"]) + [1.44e-12])
     path.write_text(json.dumps(result))
     return path
 

@@ -19,7 +19,10 @@ document, the SG13G2 sizing, the spiral model's extracted netlists and the runs 
 a reader with no part in it who was given the specification, the plan and those documents, and who ran
 copies of the wired netlist in ngspice at the nine corners. Figures of Q1 to Q9 that no run of ours
 repeated are marked as the review's. U1 to U3 were found when our rule script was set beside the kit's
-KLayout deck (``runs/rules.md``). A finding whose cover is a later part stays on ``signoff/pending``
+KLayout deck (``runs/rules.md``). D3-U1 to D3-U6 and D3-V1 to D3-V5 are the findings of the third
+design review of the plan, made after the block was laid out, under the review's own ids with the
+prefix D3 because U1 to U3 and V1 to V6 above are earlier findings; each enters this table with the
+part that covers it. A finding whose cover is a later part stays on ``signoff/pending``
 until that part lands.
 
 .. list-table::
@@ -386,14 +389,14 @@ until that part lands.
      - high
      - The sizing computes both faults for its design point and prints them; no margin is
        given up to make a fault show, and a fault inside its row is listed.
-     - ``runs/qaf-sizing.md``, over the specification's nine corners: CN halved gives
-       4.159 deg and fails the phase row; CP halved gives 3.28 deg, inside it
-       (``boa:fault:cmim_halved_CP``); both Raux shorted give a gain error of 0.2415,
-       inside its row (0.284 over all 20 corners), listed as ``boa:fault:raux_short``.
-       No margin was given up to make a fault show. On the drawn layout, extracted with
-       the wires, both faults fail their rows in our run: both Raux shorted give 0.267
-       against 0.25 and CN at half its length 4.23 deg against 4 (the qaf layout document,
-       section The layout faults).
+     - ``runs/qaf-sizing.md``, over the specification's nine corners on the sizing's
+       network: both Raux shorted give a gain error of 0.299 and fail the gain-error row;
+       CN halved gives 3.446 deg and CP halved 2.612 deg, both inside the phase row
+       (5.446 and 3.498 deg over all 21 corners), the second listed as
+       ``boa:fault:cmim_halved_CP``. No margin was given up to make a fault show. On the
+       drawn layout, extracted with the wires, both layout faults fail their rows in our
+       run of the nine corners: both Raux shorted give 0.267 against 0.25 and CN at half
+       its length 4.23 deg against 4 (the qaf layout document, section The layout faults).
    * - T11
      - A corner-hardened point sits at a minimum of phase error in the spirals' Q.
      - high
@@ -428,7 +431,8 @@ until that part lands.
      - ``boa_phase.block`` (``inductance_matrix``), ``tests/test_block.py`` (the network
        with its full coupling against ngspice at every corner), ``mna`` coupled groups of
        any size (``tests/test_mna.py``). The first design point re-evaluated so gives
-       7.9 deg at 20 % wire inductance; the new one holds 3.34 deg over all 20 corners
+       7.9 deg at 20 % wire inductance (the review's run); the present one holds 3.184 deg
+       over all 21 corners and 3.179 deg with the wires' inductance 20 % high
        (``runs/qaf-sizing.md``).
    * - Y2
      - The extraction's stand-in would add the floorplan's own wire inductors, so it repeats
@@ -466,7 +470,7 @@ until that part lands.
      - Among points that meet every binding row with margin, one that meets the stretch row
        comes first.
      - ``optimize.design_point(..., stretch=True)`` with its test in both orders; the design
-       point meets the stretch row with 0.1658 over all 20 corners.
+       point meets the stretch row with 0.1377 over all 21 corners (``runs/qaf-sizing.md``).
    * - Y6
      - The capacitance between wires was left out; at the q1 crossing it moves the phase by
        about 0.8 deg a femtofarad.
@@ -478,9 +482,10 @@ until that part lands.
      - The fault figures were reported over corners that the sign-off does not run.
      - low-medium
      - Report each fault over the specification's nine corners, with all corners beside it.
-     - ``runs/qaf-sizing.md``. At the design point both Raux shorted give 0.2415 over the
-       nine corners, inside the gain-error row (0.284 over all 20), and CN halved gives
-       4.159 deg, which fails the phase row; both are on ``signoff/pending``.
+     - ``runs/qaf-sizing.md``. At the design point both Raux shorted give 0.299 over the
+       nine corners, which fails the gain-error row, and CN halved gives 3.446 deg, inside
+       the phase row (5.446 deg over all 21 corners). On the drawn layout both fail their
+       rows (T10).
    * - Y8
      - The spiral-Rs corners were held at typical R and C only, and left the wires'
        resistance alone.
@@ -575,7 +580,9 @@ until that part lands.
      - Judge the layout faults through our own run on the wired netlist, and keep the
        command's entries open.
      - The ``*_resim`` entries of ``signoff/qaf.toml``; the command's own entries stand on
-       ``signoff/pending`` as ``qaf:faults:raux_short`` and ``qaf:faults:cmim_halved``.
+       ``signoff/pending`` as ``qaf:faults:raux_short`` and ``qaf:faults:cmim_halved``. Since
+       the command bench (D3-U1) the clean rows pass, and the entries stay open for the
+       command's refusal of the faulted extraction (D3-V2).
    * - Q3
      - Both Raux shorted gave a gain error of 0.2468 in the review's copy of the wired
        netlist (Raux replaced by 1 mohm), inside the row's 0.25.
@@ -655,3 +662,53 @@ until that part lands.
      - The limit is kept as the plan writes it, so our script is stricter on Metal1 than
        the kit's deck, and the difference is stated.
      - ``layout/rules.py`` (run 0 on M1.e) and ``runs/rules.md``.
+   * - D3-U1
+     - The command judged the block's rows on ``qaf.spice``, which holds no wire
+       inductance (14.99 deg, 0.368, 15.06 deg), and five rows of ``signoff/pending`` said
+       ``tool:``. A command bench that adds our wires to the command's netlist passed 7 of 7
+       spec items in the review's trial.
+     - high
+     - The ac bench is a command bench with our drawn wires; the rows that no longer fail
+       leave the list.
+     - ``benches/qaf_ac_wired.sh``, named for bench ac in ``signoff/qaf.toml``, with
+       ``tests/test_qaf_ac_wired.py`` (its figures against our own run of
+       ``qaf_wired.spice`` at two corners to six digits, the drawn wires' inductance halved
+       moves them, and a garbled netlist, a missing wire table, an ngspice error and a
+       missing figure each fail). The command meets every ac row on the wired block
+       (``runs/qaf-signoff.md``); ``make resim`` now runs only the model corners.
+   * - D3-U2
+     - ``boa-phase check`` printed the devices-only network's figures (13.98 deg) beside
+       the file's 3.18 and said "agree"; the characterisation's ratios of 1.0000 say
+       nothing of the spiral model, because the extraction writes the model's capacitance;
+       four rows of this table quoted an earlier design point.
+     - medium
+     - ``check`` compares the network the file states and names each network; Magic's own
+       count of each spiral alone is printed beside the model's and listed while they
+       part by more than 10 %; the rows are rewritten.
+     - ``boa-phase check`` (ngspice against scikit-rf on the wired network at typical,
+       1.28902 deg in both, and the devices-only pair on its own line) with
+       ``tests/test_check_block.py``; ``runs/characterisation.md`` and ``make char-check``
+       in ``make test`` with ``tests/test_characterise.py`` (LP 25.04 and 27.56 fF against
+       the model's Cox of 19.35 fF, Cs 14.87 against 8.99 fF, listed as
+       ``boa:spiral:magic_capacitance``); T10, Y1, Y5 and Y7 rewritten from
+       ``runs/qaf-sizing.md``. The review's field-solution figures stand on
+       ``signoff/pending`` as ``boa:qaf:field_solution`` until the project reproduces them.
+   * - D3-U6
+     - Three planted faults survived the tests: ``check_optimum.main``'s message on
+       disagreement, a collinear join in ``partial.segments``, and the two-point band
+       boundary of ``figures.frequencies``.
+     - low
+     - A test for each that fails on the planted change.
+     - ``tests/test_check_optimum.py``, ``tests/test_partial.py`` and
+       ``tests/test_figures.py``; each was run against two or three mutants in a scratch
+       copy of the package, and failed on every one.
+   * - D3-V2
+     - Under a layout fault our extraction no longer matches the schematic, and the
+       command refuses it before any bench runs, so removing the stand-in entries would
+       leave both specified faults uncaught.
+     - high
+     - The ``fails = "spec:ROW"`` entries stay, each with a ``tool:`` row that quotes the
+       refusal; the ``make resim-corners`` entries stand in.
+     - ``signoff/qaf.toml`` and ``signoff/pending`` (``qaf:faults:raux_short``,
+       ``qaf:faults:cmim_halved``, quoting the refusal of this project's run); the stand-in
+       entries catch both faults in the faults check.

@@ -139,3 +139,63 @@ def extracted(tmp_path_factory):
 def test_the_extracted_shunt_capacitance_is_within_10_percent_of_the_schematic(schematic, extracted, cell, pin):
     key = "%s_%s_ff" % (cell, pin)
     assert extracted[key] == pytest.approx(schematic[key], rel=0.10)
+
+
+# Magic's spiral alone beside the model
+
+def alone_values(la, lb, pair, cox=10e-15, cs=2e-15):
+    return dict(magic_la=la, magic_lb=lb, magic_pair=pair, cox=cox, cs=cs)
+
+
+def test_apart_just_inside_and_just_past_the_share():
+    assert characterise.apart(alone_values(10.99e-15, 9.01e-15, 2.19e-15)) == []
+    assert characterise.apart(alone_values(11.01e-15, 10e-15, 2e-15)) == ["Cox at LA"]
+    assert characterise.apart(alone_values(10e-15, 8.99e-15, 2e-15)) == ["Cox at LB"]
+    assert characterise.apart(alone_values(10e-15, 10e-15, 2.21e-15)) == ["Cs"]
+
+
+def test_apart_takes_each_side_in_both_orders():
+    assert characterise.apart(alone_values(12e-15, 10e-15, 2e-15)) == ["Cox at LA"]
+    assert characterise.apart(alone_values(10e-15, 12e-15, 2e-15)) == ["Cox at LB"]
+
+
+def test_apart_refuses_a_model_without_capacitance():
+    assert characterise.apart(alone_values(10e-15, 10e-15, 2e-15, cs=0.0)) == ["Cs"]
+    assert "Cs" in characterise.apart(alone_values(10e-15, 10e-15, float("nan")))
+
+
+def test_spiral_geometry_reads_our_extraction(tmp_path):
+    (tmp_path / "spirals.txt").write_text("L1 qaf_LN_pcell w=11.2u s=2.1u d=59.18u nr_r=1\n"
+                                          "L2 qaf_LP_pcell w=6.3u s=2.1u d=77.89u nr_r=2\n")
+    w, s, d, turns = characterise.spiral_geometry(tmp_path, "L2")
+    assert (w, s, d, turns) == pytest.approx((6.3e-6, 2.1e-6, 77.89e-6, 2))
+
+
+def test_spiral_geometry_fails_on_a_garbled_missing_or_unknown_spiral(tmp_path):
+    with pytest.raises(spice.SpiceError, match="spirals.txt"):
+        characterise.spiral_geometry(tmp_path, "L1")
+    (tmp_path / "spirals.txt").write_text("L1 qaf_LN_pcell w=11.2u s=2.1u\n")
+    with pytest.raises(spice.SpiceError, match="unreadable"):
+        characterise.spiral_geometry(tmp_path, "L1")
+    (tmp_path / "spirals.txt").write_text("L1 qaf_LN_pcell w=11.2u s=2.1u d=59.18u nr_r=1\n")
+    with pytest.raises(spice.SpiceError, match="no spiral L2"):
+        characterise.spiral_geometry(tmp_path, "L2")
+
+
+def test_alone_fails_without_magic_extraction(tmp_path):
+    (tmp_path / "spirals.txt").write_text("L1 qaf_LN_pcell w=11.2u s=2.1u d=59.18u nr_r=1\n")
+    with pytest.raises(spice.SpiceError):
+        characterise.alone(tmp_path, "L1")
+
+
+def test_pending_state_asks_for_a_row_while_apart_and_its_removal_once_met(tmp_path):
+    pending = tmp_path / "pending"
+    apart_rows = [(("qaf", "L2", None), alone_values(25e-15, 27e-15, 14.9e-15, cox=19.3e-15, cs=9e-15))]
+    close_rows = [(("qaf", "L2", None), alone_values(10e-15, 10e-15, 2e-15))]
+    pending.write_text("boa:other   a row\n")
+    assert "holds no row" in characterise.pending_state(pending, apart_rows)
+    assert characterise.pending_state(pending, close_rows) is None
+    pending.write_text("%s   the difference\n" % characterise.PENDING_ROW)
+    assert characterise.pending_state(pending, apart_rows) is None
+    assert "must leave" in characterise.pending_state(pending, close_rows)
+    assert "No such file" in characterise.pending_state(tmp_path / "missing", close_rows)

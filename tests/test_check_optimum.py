@@ -1,6 +1,8 @@
+from types import SimpleNamespace
+
 import pytest
 
-from boa_phase import check_optimum
+from boa_phase import check_optimum, optimize, reference
 
 GOOD = dict(phase_error_deg=2.2, gain_error=0.135, gain_mean=0.81)
 
@@ -56,3 +58,25 @@ def test_the_returned_point_is_the_lowest_phase_error_in_both_orders():
     result.front = []
     with pytest.raises(ValueError):
         check_optimum.returned_point(result)
+
+
+def run_main(monkeypatch, recomputed):
+    # a hand-built search result in place of the 400 evaluations
+    point = SimpleNamespace(values={}, figures=dict(GOOD))
+    result = SimpleNamespace(front=[point], evaluations=check_optimum.EVALUATIONS)
+    monkeypatch.setattr(optimize, "search", lambda *arguments, **options: result)
+    monkeypatch.setattr(reference, "figures", lambda *arguments, **options: dict(recomputed))
+    return check_optimum.main()
+
+
+def test_main_fails_and_says_so_when_the_reference_disagrees(monkeypatch, capsys):
+    assert run_main(monkeypatch, dict(GOOD, phase_error_deg=177.8)) == 1
+    out = capsys.readouterr().out
+    assert "check-optimum: the search and the reference disagree" in out
+    assert "phase_error_deg: the search reports 2.2, the reference 177.8" in out
+
+
+def test_main_passes_quietly_when_the_reference_agrees(monkeypatch, capsys):
+    assert run_main(monkeypatch, GOOD) == 0
+    out = capsys.readouterr().out
+    assert "the search and the reference agree" in out and "disagree" not in out

@@ -146,7 +146,8 @@ def test_check_fails_when_the_stated_figures_disagree(tmp_path, monkeypatch, cap
     wrong = right[key] + 0.051 if factor is None else right[key] * factor
     path, _ = stated_sizing(tmp_path, {key: wrong})
     assert cli.main(["check", str(path)]) == 1
-    assert "DISAGREE: the file against the reference on %s" % key in capsys.readouterr().out
+    assert ("DISAGREE: file's figures of bridge_rc_q: file against reference beyond 0.05 deg and 0.1 %% on %s" % key
+            in capsys.readouterr().out)
 
 
 def test_check_fails_when_ngspice_and_the_reference_disagree(tmp_path, monkeypatch, capsys):
@@ -158,7 +159,8 @@ def test_check_fails_when_ngspice_and_the_reference_disagree(tmp_path, monkeypat
     monkeypatch.chdir(tmp_path)
     assert cli.main(["check", str(path)]) == 1
     out = capsys.readouterr().out
-    assert "DISAGREE: ngspice against the reference on gain_mean" in out
+    assert ("DISAGREE: bridge_rc_q on ideal elements: ngspice against reference beyond 0.05 deg and 0.1 % on "
+            "gain_mean") in out
 
 
 def test_check_recomputes_on_the_sizing_band(tmp_path, monkeypatch, capsys):
@@ -168,7 +170,7 @@ def test_check_recomputes_on_the_sizing_band(tmp_path, monkeypatch, capsys):
     path.write_text(path.read_text().replace("start = 17e9\nstop = 22e9\npoints = 101",
                                              "start = 18e9\nstop = 21e9\npoints = 61"))
     assert cli.main(["check", str(path)]) == 1
-    assert "DISAGREE: the file against the reference" in capsys.readouterr().out
+    assert "DISAGREE: file's figures of bridge_rc_q: file against reference" in capsys.readouterr().out
 
 
 def test_size_refuses_device_elements_of_another_topology(tmp_path, capsys):

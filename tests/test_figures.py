@@ -165,6 +165,17 @@ def test_the_gain_frequency_is_the_middle_unless_given(start, stop, points, cent
     assert figures.on_grid(grid, wanted).size == 1
 
 
+@pytest.mark.parametrize("centre", [17e9, 22e9])
+def test_two_points_are_the_band_edges(centre):
+    grid = figures.frequencies(17e9, 22e9, 2, centre=centre)
+    assert grid.tolist() == [17e9, 22e9]
+
+
+def test_two_points_without_a_centre_miss_the_middle():
+    with pytest.raises(ValueError, match="gain frequency"):
+        figures.frequencies(17e9, 22e9, 2)
+
+
 @pytest.mark.parametrize("start, stop, points, centre", [
     (17e9, 22e9, 100, None), (17e9, 22e9, 101, 19.52e9), (17e9, 22e9, 101, 16e9)],
     ids=["even_points", "off_grid", "outside"])

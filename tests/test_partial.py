@@ -94,6 +94,30 @@ def test_single_turn_follows_the_ring():
     assert set(pieces.layer) == {"TM2"}
 
 
+# the drawn cells split no straight run, so the join is held on hand-built paths
+RUN_IN_TWO = [(0.0, 0.0, "TM2", "winding"), (0.0, 10.0, "TM2", "winding"), (0.0, 25.0, "TM2", "winding")]
+
+
+def test_a_straight_run_in_two_pieces_is_one_segment(monkeypatch):
+    monkeypatch.setattr(partial, "centre_line", lambda *geometry: RUN_IN_TWO)
+    pieces = partial.segments(*SPIRAL_150P)
+    assert len(pieces.layer) == 1
+    assert pieces.start[0] * 1e6 == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
+    assert pieces.end[0] * 1e6 == pytest.approx([0.0, 25.0, 0.0], abs=1e-9)
+
+
+@pytest.mark.parametrize("path", [
+    [(0.0, 0.0, "TM2", "winding"), (0.0, 10.0, "TM2", "winding"), (5.0, 15.0, "TM2", "winding")],
+    [(0.0, 0.0, "TM2", "winding"), (0.0, 10.0, "TM2", "winding"), (0.0, 4.0, "TM2", "winding")],
+    [(0.0, 0.0, "TM2", "lead"), (0.0, 10.0, "TM2", "lead"), (0.0, 25.0, "TM2", "winding")],
+    [(0.0, 0.0, "TM2", "winding"), (0.0, 10.0, "TM2", "winding"), (0.0, 10.0, "TM1", "winding"),
+     (0.0, 25.0, "TM1", "winding")],
+], ids=["bend", "turned_back", "lead_then_winding", "through_a_via"])
+def test_pieces_that_do_not_continue_a_run_stay_apart(monkeypatch, path):
+    monkeypatch.setattr(partial, "centre_line", lambda *geometry: path)
+    assert len(partial.segments(*SPIRAL_150P).layer) == len(path) - 1
+
+
 @pytest.mark.parametrize("name, w, s, d, turns", inductor.CELLS)
 def test_closed_winding_at_zero_thickness_matches_current_sheet(name, w, s, d, turns):
     # the spiral part: the winding between the lead joints, closed by a piece between them

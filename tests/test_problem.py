@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from boa_phase import figures, problem, topology
+from boa_phase import devices, figures, problem, topology
 from boa_phase import load as loads
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -237,3 +237,60 @@ def test_a_refused_touchstone_file_is_refused_as_a_load(name, words):
     message = str(error.value)
     assert message.startswith("load.touchstone: %s" % path)
     assert words in message
+
+
+# the block's specification
+
+SG13G2 = (CASES / "sg13g2.toml").read_text()
+TWO_CORNERS = "[[corner]]\nname = 'typical'\ntemp = 27\n\n[[corner]]\nname = 'hot'\ntemp = 125\nres = 'wcs'\n"
+
+
+def with_limits(tmp_path, limits):
+    path = tmp_path / "problem.toml"
+    path.write_text('limits = "%s"\n%s' % (limits, SG13G2))
+    return path
+
+
+def test_a_problem_without_limits_takes_the_package_copy():
+    assert problem.load(CASES / "sg13g2.toml").limits == devices.LIMITS
+    assert problem.load(EXAMPLE).limits == devices.LIMITS
+
+
+def test_named_limits_are_read_beside_the_problem(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "two.toml").write_text(TWO_CORNERS)
+    case = problem.load(with_limits(tmp_path, "spec/two.toml"))
+    assert case.limits == tmp_path / "spec" / "two.toml"
+    assert [corner["name"] for corner in devices.corners(case.limits)] == ["typical", "hot"]
+
+
+REFUSED_LIMITS = [
+    ("none.toml", None, "cannot read the file"),
+    ("garbled.toml", "[[corner]\nname = 'typical'\n", "not TOML"),
+    ("binary.toml", b"\xff\xfe\x00corner", "cannot read the file"),
+    ("unreadable_corner.toml", "[[corner]]\nname = 'typical'\n", "unreadable corner"),
+    ("corner_not_list.toml", "corner = 5\n", "corner is not a list"),
+    ("no_corner.toml", "kind = 'analog'\n", "holds no corner"),
+    ("no_typical.toml", "[[corner]]\nname = 'hot'\ntemp = 125\nres = 'wcs'\n", "exactly one typical corner"),
+]
+
+
+@pytest.mark.parametrize("name, content, words", REFUSED_LIMITS, ids=[case[0] for case in REFUSED_LIMITS])
+def test_missing_or_garbled_limits_name_the_problem_and_the_key(tmp_path, name, content, words):
+    if isinstance(content, bytes):
+        (tmp_path / name).write_bytes(content)
+    elif content is not None:
+        (tmp_path / name).write_text(content)
+    path = with_limits(tmp_path, name)
+    with pytest.raises(problem.ProblemError) as error:
+        problem.load(path)
+    message = str(error.value)
+    assert message.startswith("%s: limits: %s" % (path, tmp_path / name))
+    assert words in message
+
+
+def test_limits_that_are_not_a_path_fail(tmp_path):
+    path = tmp_path / "problem.toml"
+    path.write_text("limits = 3\n" + SG13G2)
+    with pytest.raises(problem.ProblemError, match="limits 3 is not a string"):
+        problem.load(path)

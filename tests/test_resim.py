@@ -1,6 +1,5 @@
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from boa_phase import block, figures, resim, spice
@@ -8,8 +7,6 @@ from boa_phase import block, figures, resim, spice
 ROOT = Path(__file__).resolve().parents[1]
 ROWS = [dict(name="phase_error", figure="ac.phase_error_deg", max=4),
         dict(name="mean_gain", figure="ac.gain_mean", min=0.7),
-        dict(name="phase_error_mc", figure="ac.phase_error_deg", max=5, samples=3, statistic="3sigma",
-             corners=["a", "b"]),
         dict(name="stretch", figure="ac.gain_error", max=0.17, stretch=True)]
 
 
@@ -17,48 +14,37 @@ def row(phase, gain, gain_error=0.1):
     return dict(phase_error_deg=phase, gain_mean=gain, gain_error=gain_error)
 
 
-def test_three_sigma_by_hand():
-    # mean 2, sample standard deviation 1
-    assert resim.statistic([1.0, 2.0, 3.0], "3sigma") == pytest.approx(5.0, rel=1e-12)
-    assert resim.statistic([3.0, 1.0, 2.0], "mean") == pytest.approx(2.0, rel=1e-12)
-    with pytest.raises(ValueError):
-        resim.statistic([1.0], "3sigma")
-    with pytest.raises(ValueError):
-        resim.statistic([1.0, 2.0], "median")
-
-
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_worst_corner_is_judged_in_either_order(order):
     names = ["a", "b"][::order]
     nominal = dict(zip(names, [row(3.99, 0.71), row(4.01, 0.69)][::order]))
-    mismatch = {"a": [row(1.0, 1), row(2.0, 1), row(3.0, 1)], "b": [row(1.0, 1), row(1.0, 1), row(1.0, 1)]}
-    verdicts = {v[0]: v for v in resim.judge(nominal, mismatch, ROWS)}
+    verdicts = {v[0]: v for v in resim.judge(nominal, ROWS)}
     assert verdicts["phase_error"][1:5] == (4.01, "b", "at most 4", False)
     assert verdicts["mean_gain"][1:5] == (0.69, "b", "at least 0.7", False)
-    # a's samples: mean 2 and sigma 1 give 5.0, just at the limit
-    assert verdicts["phase_error_mc"][1] == pytest.approx(5.0) and verdicts["phase_error_mc"][2] == "a"
     assert verdicts["stretch"][5] is True
 
 
 def test_just_inside_each_limit_is_met():
     nominal = {"a": row(4.0, 0.7), "b": row(3.0, 0.8)}
-    mismatch = {"a": [row(1.0, 1)] * 3, "b": [row(4.9, 1)] * 3}
-    assert all(v[4] for v in resim.judge(nominal, mismatch, ROWS))
+    assert all(v[4] for v in resim.judge(nominal, ROWS))
 
 
-def test_a_sample_deck_takes_the_mismatch_libraries_and_its_seed(tmp_path):
+def test_a_deck_takes_the_corners_libraries_and_temperature(tmp_path):
     netlist = tmp_path / "x.spice"
     netlist.write_text("* empty\n")
-    text = resim.deck(netlist, dict(temp=125, res="wcs", cap="bcs"), seed=7)
-    assert "res_wcs_mismatch" in text and "cap_bcs_mismatch" in text and ".options seed=7" in text
-    assert ".temp 125" in text
-    plain = resim.deck(netlist, dict(temp=-40), seed=None)
+    text = resim.deck(netlist, dict(temp=125, res="wcs", cap="bcs"))
+    assert "res_wcs\n" in text and "cap_bcs\n" in text and ".temp 125" in text
+    plain = resim.deck(netlist, dict(temp=-40))
     assert "res_typ\n" in plain and "mismatch" not in plain and "seed" not in plain
 
 
 def test_a_missing_netlist_or_garbled_limits_fail(tmp_path):
     with pytest.raises(spice.SpiceError, match="no netlist"):
-        resim.simulate(tmp_path / "none.spice", samples=2, folder=tmp_path / "run", with_model=False)
+        resim.nine_corners(tmp_path / "none.spice", folder=tmp_path / "run")
+    with pytest.raises(spice.SpiceError, match="no netlist"):
+        resim.model(tmp_path / "none.spice", folder=tmp_path / "run")
+    assert resim.main([str(tmp_path / "none.spice")]) == 1
+    assert resim.main([str(tmp_path / "none.spice"), "--corners-only"]) == 1
     bad = tmp_path / "limits.toml"
     bad.write_text("kind = [\n")
     with pytest.raises(ValueError):
@@ -67,8 +53,7 @@ def test_a_missing_netlist_or_garbled_limits_fail(tmp_path):
 
 def test_it_agrees_with_a_second_simulation_of_the_kits_devices(tmp_path):
     # the schematic netlist at typical, against the kit deck that the sizing's reference check writes
-    nominal, _, _, _ = resim.simulate(ROOT / "netlist" / "qaf.spice", samples=2, folder=tmp_path / "resim",
-                                      with_model=False)
+    nominal, _ = resim.nine_corners(ROOT / "netlist" / "qaf.spice", folder=tmp_path / "resim")
     record, variables, _, _ = block.read_sizing(ROOT / "designs" / "qaf.sizing.toml")
     shared = block.geometry({name: [value] for name, value in variables.items()})
     freqs = figures.frequencies()
@@ -76,15 +61,6 @@ def test_it_agrees_with_a_second_simulation_of_the_kits_devices(tmp_path):
     kit = figures.figures(freqs, voi, voq)
     assert nominal["typical"]["phase_error_deg"] == pytest.approx(float(kit["phase_error_deg"]), abs=1e-3)
     assert nominal["typical"]["gain_mean"] == pytest.approx(float(kit["gain_mean"]), rel=1e-5)
-
-
-def test_a_fixed_seed_repeats_its_samples_and_samples_differ(tmp_path):
-    netlist = ROOT / "netlist" / "qaf.spice"
-    _, first, _, _ = resim.simulate(netlist, samples=2, folder=tmp_path / "one", with_model=False)
-    _, second, _, _ = resim.simulate(netlist, samples=2, folder=tmp_path / "two", with_model=False)
-    assert first == second
-    phases = [s["phase_error_deg"] for s in first["typical"]]
-    assert phases[0] != phases[1]
 
 
 def test_the_crossings_hold_every_corner_of_the_specification():

@@ -663,12 +663,23 @@ def read_sizing(path):
     for key in ("topology", "elements", "band", "load", "variables", "geometry", "figures", "corners"):
         if key not in data:
             raise ValueError("%s: %s is missing" % (path, key))
+    for key in ("band", "load", "variables", "geometry", "figures", "corners"):
+        if not isinstance(data[key], dict):
+            raise ValueError("%s: %s is not a table" % (path, key))
     if data["topology"] != TOPOLOGY or data["elements"] != "sg13g2":
         raise ValueError("%s: a block sizing is ring_hybrid on sg13g2, not %s on %s"
                          % (path, data["topology"], data["elements"]))
     missing = [name for name in NAMES if name not in data["variables"]]
     if missing:
         raise ValueError("%s: [variables] misses %s" % (path, ", ".join(missing)))
+    missing = [key for key in ("phase_error_deg", "gain_error", "gain_mean") if key not in data["figures"]]
+    if missing:
+        raise ValueError("%s: [figures] misses %s" % (path, ", ".join(missing)))
+    for table, keys in (("variables", NAMES), ("figures", data["figures"])):
+        for key in keys:
+            value = data[table][key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError("%s: %s.%s = %r is not a number" % (path, table, key, value))
     problem = dict(elements="sg13g2", band=data["band"], load=data["load"])
     return problem, {name: float(data["variables"][name]) for name in NAMES}, data["figures"], data["corners"]
 
@@ -759,11 +770,16 @@ def device_values(candidates, network):
     return values
 
 
+def corner_index(table, corner):
+    if corner not in table.names:
+        raise ValueError("the corner table has no corner %r" % corner)
+    return table.names.index(corner)
+
+
 def reference_check(evaluated, freqs, load, centre, folder, corner="typical"):
     """The scikit-rf reference of the device equivalents against ngspice on the kit's devices, at typical."""
     from . import rfreference
-    table = evaluated.candidates.table
-    index = table.names.index(corner)
+    index = corner_index(evaluated.candidates.table, corner)
     network = device_network(evaluated.candidates)
     values = {name: float(value[0, index]) for name, value in device_values(evaluated.candidates, network).items()}
     admittance = load if isinstance(load, (int, float)) else load.admittance(freqs)
@@ -771,6 +787,19 @@ def reference_check(evaluated, freqs, load, centre, folder, corner="typical"):
     voi, voq = kit_voltages(evaluated.candidates.shared, freqs, load, folder)
     kit = {key: float(value) for key, value in figures.figures(freqs, voi, voq, centre=centre).items()}
     return reference, kit
+
+
+def wired_check(evaluated, freqs, load, centre, folder, corner="typical"):
+    """ngspice and the scikit-rf reference on the network whose figures the sizing states (devices, wires, via
+    stacks and every coupling) at one corner, ngspice from the same deck as the sizing's own run."""
+    from . import rfreference, spice
+    network = evaluated.candidates.network
+    values = point_values(evaluated, corner_index(evaluated.candidates.table, corner))
+    voi, voq = spice.run_batch(network, [values], freqs, load, folder, workers=1)
+    simulated = {key: float(value[0]) for key, value in figures.figures(freqs, voi, voq, centre=centre).items()}
+    admittance = load if isinstance(load, (int, float)) else load.admittance(freqs)
+    reference = rfreference.figures(network, values, freqs, admittance, centre=centre)
+    return simulated, reference
 
 
 # sizing
@@ -811,7 +840,7 @@ def size(case, evaluations, seed, folder, progress=print):
     from . import optimize, spice
 
     folder = Path(folder)
-    table = devices.corner_table(folder / "corner_table")
+    table = devices.corner_table(folder / "corner_table", limits=case.limits)
     grid = search_grid(case.freqs, case.centre)
     if case.capacitance is not None:
         search_load = full_load = spice_load = case.capacitance

@@ -5,6 +5,7 @@ import os
 import shutil
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import figures, netlist, optimize, problem, reference, schematic, spice, study, topology
@@ -181,6 +182,17 @@ def _agree(first, second):
     return wrong
 
 
+@dataclass
+class Comparison:
+    """Two sets of figures of one network, and the figures on which they disagree beyond the tolerance."""
+    network: str        # the network and corner, as printed
+    sides: tuple        # what made the first and the second set
+    first: dict
+    second: dict
+    tolerance: str
+    wrong: list
+
+
 def _sizing_loads(path, record, freqs):
     if "capacitance" in record["load"]:
         return float(record["load"]["capacitance"]), float(record["load"]["capacitance"])
@@ -196,12 +208,13 @@ def _elements_of(path):
         return None
 
 
-def check_block(path, folder):
-    """A block sizing: its figures again from its variables, and the scikit-rf reference against the kit in ngspice.
+BLOCK_TOLERANCE = "%g deg and %g %%" % (block.REFERENCE_PHASE, 100 * block.REFERENCE_RELATIVE)
+FILE_TOLERANCE = "%g deg and %g %%" % (TOLERANCE["phase_error_deg"], 100 * TOLERANCE["relative"])
 
-    "ngspice" is the kit's devices at typical and "reference" the scikit-rf circuit of their equivalents, held to
-    0.5 deg and 1 %; "stated" is the file's worst figures, held to the same figures solved again.
-    """
+
+def check_block(path, folder):
+    """A block sizing: ngspice against scikit-rf on the network the file states and on the bare kit devices, both at
+    typical, and the file's worst figures against those solved again over every corner."""
     record, variables, stated, _ = block.read_sizing(path)
     band = record["band"]
     freqs = figures.frequencies(band["start"], band["stop"], band["points"], band["centre"])
@@ -209,15 +222,26 @@ def check_block(path, folder):
     table = devices.corner_table(Path(folder) / "corner_table")
     point = optimize.Point(variables, {})
     evaluated = block.evaluate(point, table, freqs, analytic_load, band["centre"])
-    reference_figures, kit = block.reference_check(evaluated, freqs, spice_load, band["centre"], Path(folder) / "kit")
-    return dict(ngspice=kit, reference=reference_figures, stated=stated, recomputed=evaluated.worst,
-                wrong=dict(ngspice=block.differences(kit, reference_figures, block.REFERENCE_PHASE,
-                                                     block.REFERENCE_RELATIVE),
-                           stated=_agree(stated, evaluated.worst)))
+    wired, wired_reference = block.wired_check(evaluated, freqs, spice_load, band["centre"], Path(folder) / "wired")
+    bare_reference, kit = block.reference_check(evaluated, freqs, spice_load, band["centre"], Path(folder) / "kit")
+
+    def held(first, second):
+        return block.differences(first, second, block.REFERENCE_PHASE, block.REFERENCE_RELATIVE)
+
+    comparisons = dict(
+        wired=Comparison("wired network (devices, wires, coupling) at typical", ("ngspice", "reference"), wired,
+                         wired_reference, BLOCK_TOLERANCE, held(wired, wired_reference)),
+        devices=Comparison("devices only, no wires or coupling (kit devices in ngspice, their equivalents in "
+                           "scikit-rf) at typical", ("ngspice", "reference"), kit, bare_reference, BLOCK_TOLERANCE,
+                           held(kit, bare_reference)),
+        stated=Comparison("file's worst over %d corners" % len(table.names), ("file", "recomputed"), stated,
+                          evaluated.worst, FILE_TOLERANCE, _agree(stated, evaluated.worst)))
+    return dict(comparisons=comparisons, wrong={name: row.wrong for name, row in comparisons.items()})
 
 
 def check_one(path, folder):
-    """ngspice, the reference and the sizing file's own figures of one sizing, on its own band and load."""
+    """The comparisons of one sizing, on its own band and load: ngspice against the reference, and the file's own
+    figures against them solved again."""
     if _elements_of(path) == "sg13g2":
         return check_block(path, folder)
     name, record, values, stated = optimize.read_sizing(path)
@@ -228,8 +252,12 @@ def check_one(path, folder):
     analytic_load, spice_load = _sizing_loads(path, record, freqs)
     simulated, _, _ = spice.bench_figures(net, values, freqs, spice_load, folder, centre=band["centre"])
     analytic = reference.figures(net, values, freqs, analytic_load, centre=band["centre"])
-    return dict(ngspice=simulated, reference=analytic, stated=stated,
-                wrong=dict(ngspice=_agree(simulated, analytic), stated=_agree(stated, analytic)))
+    comparisons = dict(
+        ngspice=Comparison("%s on ideal elements" % name, ("ngspice", "reference"), simulated, analytic,
+                           FILE_TOLERANCE, _agree(simulated, analytic)),
+        stated=Comparison("file's figures of %s" % name, ("file", "reference"), stated, analytic, FILE_TOLERANCE,
+                          _agree(stated, analytic)))
+    return dict(comparisons=comparisons, wrong={key: row.wrong for key, row in comparisons.items()})
 
 
 def check(arguments):
@@ -238,14 +266,16 @@ def check(arguments):
         raise ValueError("no sizing file to check (designs/*.sizing.toml)")
     failed = 0
     for path in paths:
-        row = check_one(path, Path("build/check") / Path(path).stem)
-        print("%s: %s" % (path, "; ".join("%s ngspice %.6g reference %.6g file %.6g" % (
-            key, row["ngspice"][key], row["reference"][key], row["stated"][key]) for key in optimize.FIGURES)))
-        for source, wrong in row["wrong"].items():
-            if wrong:
-                print("  DISAGREE: %s against the reference on %s" % ("ngspice" if source == "ngspice" else "the file",
-                                                                     ", ".join(wrong)))
-        if any(row["wrong"].values()):
+        result = check_one(path, Path("build/check") / Path(path).stem)
+        print("%s:" % path)
+        for row in result["comparisons"].values():
+            print("  %s: %s" % (row.network, "; ".join("%s %s %.6g %s %.6g" % (
+                key, row.sides[0], row.first[key], row.sides[1], row.second[key]) for key in optimize.FIGURES)))
+        for row in result["comparisons"].values():
+            if row.wrong:
+                print("  DISAGREE: %s: %s against %s beyond %s on %s" % (
+                    row.network, row.sides[0], row.sides[1], row.tolerance, ", ".join(row.wrong)))
+        if any(result["wrong"].values()):
             failed += 1
     print("check: %d of %d sizing files agree" % (len(paths) - failed, len(paths)))
     return 1 if failed else 0

@@ -17,7 +17,8 @@ import numpy as np
 
 from . import inductor, spice
 
-LIMITS = Path("signoff/qaf.limits.toml")
+# the package's copy of signoff/qaf.limits.toml (python -m boa_phase.speccopy), read from any folder
+LIMITS = Path(__file__).with_name("qaf_limits.toml")
 
 # rppd, typical: 260 ohm/sq body, 35 ohm um at each head, 12 nm width offset (6 nm in the kit's subcircuit and 6 nm of xw in its model)
 RPPD_SHEET = 260.0
@@ -76,8 +77,12 @@ def corners(path=LIMITS):
     """The corners of the specification, as dicts with name, temp, res and cap."""
     try:
         data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ValueError("%s: %s" % (path, error))
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError("%s: cannot read the file (%s)" % (path, getattr(error, "strerror", None) or error))
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError("%s: not TOML: %s" % (path, error))
+    if not isinstance(data.get("corner", []), list):
+        raise ValueError("%s: corner is not a list of tables" % path)
     found = []
     for corner in data.get("corner", []):
         try:

@@ -8,6 +8,7 @@ becomes a boa_phase.load.Load that every engine takes. The form is:
     topology = "ring_hybrid"       # a name in boa_phase.topology.TOPOLOGIES
     elements = "ideal"             # "ideal" or "sg13g2"
     kit = "ihp-sg13g2"             # required with elements = "sg13g2", must lie under $PDK_ROOT
+    limits = "qaf.limits.toml"     # optional, the block's specification relative to this file
 
     [band]                         # required
     start = 17e9                   # Hz
@@ -32,7 +33,8 @@ A "differential" file sits across a pair, which for our purely differential driv
 pin loads in series, so each pin sees twice the port admittance (45 fF across a pair is
 90 fF a pin). A file must be passive and cover the band, and for ngspice it is fitted with
 a small R, L and C subcircuit that must meet its admittance to 0.5 % over the band.
-Bounds not given are the topology's own.
+Bounds not given are the topology's own. Without limits, the corners come from the package's
+own copy of signoff/qaf.limits.toml, so a problem sizes from any folder.
 """
 import math
 import os
@@ -43,7 +45,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import figures, topology
+from . import devices, figures, topology
 from . import load as loads
 from .spice import KIT
 
@@ -52,7 +54,7 @@ PORTS = ("pin", "differential")
 EVALUATIONS = 2000
 SEED = 1
 
-KEYS = {"topology", "elements", "kit", "band", "load", "bounds", "objective"}
+KEYS = {"topology", "elements", "kit", "limits", "band", "load", "bounds", "objective"}
 BAND_KEYS = ("start", "stop", "points", "centre")
 LOAD_KEYS = {"capacitance", "touchstone", "port"}
 OBJECTIVE_KEYS = {"evaluations", "seed"}
@@ -84,6 +86,7 @@ class Problem:
     port: str | None = None
     centre: float = figures.CENTRE
     load: "loads.Load | None" = None
+    limits: Path = devices.LIMITS
 
     def pin_admittance(self):
         """The load of each output pin to ground (S), one complex value per frequency."""
@@ -117,6 +120,7 @@ def load(path):
     if elements not in ELEMENTS:
         fail("elements %r is not one of %s" % (elements, ", ".join(ELEMENTS)))
     kit = _kit(data, elements, fail)
+    limits = _limits(data, path, fail)
 
     # band
     band = _table(data, "band", fail, required=True)
@@ -170,7 +174,7 @@ def load(path):
         fail("objective.seed %d is negative" % seed)
 
     return Problem(name, design, elements, kit, freqs, capacitance, admittance, bounds,
-                   evaluations, seed, touchstone, port, centre=centre, load=pin_load)
+                   evaluations, seed, touchstone, port, centre=centre, load=pin_load, limits=limits)
 
 
 def _kit(data, elements, fail):
@@ -187,6 +191,17 @@ def _kit(data, elements, fail):
     if kit != KIT:
         fail("kit %s: the project uses %s only" % (kit, KIT))
     return kit
+
+
+def _limits(data, path, fail):
+    if "limits" not in data:
+        return devices.LIMITS
+    limits = Path(path).parent / _text(data, "limits", fail)
+    try:
+        devices.model_rows(limits)
+    except ValueError as error:
+        fail("limits: %s" % error)
+    return limits
 
 
 def _bounds(data, design, fail):

@@ -1,41 +1,33 @@
-"""Our own simulation of an extracted netlist of qaf against the specification's rows.
+"""Our own simulation of the wired netlist of qaf where the sign-off command does not run it.
 
-It runs the block's ac bench on a netlist at every corner of the locked limits file,
-and the Monte Carlo row with the kit's mismatch libraries and fixed seeds, the way the
-sign-off runs its benches, and judges each row against its limit. It stands in where
-the command cannot take the netlist (the one with the wires' inductance and coupling).
+The command judges the specification's rows on the block with its drawn wires at the nine
+corners and under mismatch (its ac bench is benches/qaf_ac_wired.sh). What it does not run
+is done here, with the same ac deck, the kit's models and our spiral model:
 
-    python -m boa_phase.resim NETLIST [--out runs/FILE.md] [--samples 40]
-    python -m boa_phase.resim NETLIST --crossings [--out runs/FILE.md]
-    python -m boa_phase.resim NETLIST --corners-only
+    python -m boa_phase.resim NETLIST [--out FILE]       the sizing's model corners, ROW/model
+    python -m boa_phase.resim NETLIST --corners-only     the nine corners, for the layout faults
+    python -m boa_phase.resim NETLIST --crossings        the crossings, once outside CI
 
-With --corners-only it runs the nine corners alone and judges only the rows without samples
-there, which is what the layout faults need; pending rows of the rows it does not judge are
-left alone.
+A layout fault's extraction no longer matches the schematic, and the command refuses it before
+any bench runs, so the nine corners of a faulted copy are run here and fail on a missed row.
+
+The model corners are the sizing's own: the metal's series resistance halved at every corner,
+the wires' inductance 20 % low and high and the stacks 25 % more resistive at typical. The
+netlist's branches cannot be split into metal and stack, so "halved" and "25 % more" take the
+whole drawn branch (Rw_), which is harsher than the sizing's corners.
 
 A binding row that is missed fails the run unless signoff/pending holds it as boa:resim:ROW,
-and a row held there that is met fails it too, so that the list stays true. The crossings are
-a study run once outside CI: they print their verdicts and always exit 0 once they ran.
-
-Beside the specification's corners it runs the sizing's own model corners on the same
-netlist (the metal's series resistance halved at every corner, the wires' inductance 20 %
-low and high and the stacks 25 % more resistive at typical), and judges each row over them
-as ROW/model. The netlist's branches cannot be split into metal and stack, so "halved" and
-"25 % more" take the whole drawn branch (Rw_), which is harsher than the sizing's corners.
-
-With --crossings it runs the ac bench once at every crossing that the specification's ranges
-allow rather than at its corners: each res corner against each cap corner, at -40, 27 and 125 C
-(27 points, the nine corners among them). The block has no transistor and one supply, so process
-and supply add no crossing.
+and a row held there that is met fails it too, so that the list stays true. Pending rows of
+rows that a run does not judge are left alone. The crossings (each res corner against each cap
+corner at -40, 27 and 125 C, 27 points with the nine corners among them) print their verdicts
+and exit 0 once they ran. The block has no transistor and one supply, so process and supply add
+no crossing.
 """
 import argparse
 import concurrent.futures
-import math
 import sys
 import tomllib
 from pathlib import Path
-
-import numpy as np
 
 from . import spice
 
@@ -129,20 +121,15 @@ def scaled_netlist(text, scales):
     return "\n".join(lines) + "\n"
 
 
-def deck(netlist, corner, seed=None):
-    """The ac bench with its models, the corner's temperature and, for a sample, the mismatch libraries."""
+def deck(netlist, corner):
+    """The ac bench with its models and the corner's temperature."""
     models = spice.kit_models()
-    suffix = "_mismatch" if seed is not None else ""
     res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
     body = BENCH.read_text().splitlines()
-    header = [".lib %s/cornerRES.lib res_%s%s" % (models, res, suffix),
-              ".lib %s/cornerCAP.lib cap_%s%s" % (models, cap, suffix),
+    header = [".lib %s/cornerRES.lib res_%s" % (models, res),
+              ".lib %s/cornerCAP.lib cap_%s" % (models, cap),
               ".include %s" % MODEL.resolve(), ".include %s" % Path(netlist).resolve(),
               ".temp %g" % float(corner["temp"])]
-    if seed is not None:
-        # the kit draws its mismatch while the circuit is parsed, so the seed is an option read before that
-        # (a setseed in a control block comes too late and the draws follow the clock)
-        header = [".options seed=%d" % seed] + header
     return "\n".join(body[:1] + header + body[1:]) + "\n"
 
 
@@ -152,62 +139,42 @@ def _run(job):
     return spice.printed(output, FIGURES, folder)
 
 
-def simulate(netlist, samples=40, seed=1, folder=FOLDER, workers=None, limits=LIMITS, with_model=True):
-    """Figures at every corner, and of every mismatch sample at the Monte Carlo row's corners."""
+def _simulate(jobs, workers):
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(_run, jobs))
+
+
+def nine_corners(netlist, folder=FOLDER, workers=None, limits=LIMITS):
+    """Figures at every corner of the specification, and its rows without samples."""
     corners, rows = specification(limits)
     if not Path(netlist).is_file():
         raise spice.SpiceError("no netlist %s" % netlist)
-    jobs, keys = [], []
-    for name, corner in corners.items():
-        jobs.append((deck(netlist, corner), Path(folder) / name))
-        keys.append((name, None))
-    mc_rows = [row for row in rows if row.get("samples")]
-    mc_corners = sorted({c for row in mc_rows for c in row.get("corners", ["typical"])}, key=list(corners).index)
-    for name in mc_corners:
-        for sample in range(samples):
-            jobs.append((deck(netlist, corners[name], seed + sample), Path(folder) / ("%s_mc%03d" % (name, sample))))
-            keys.append((name, sample))
+    jobs = [(deck(netlist, corner), Path(folder) / name) for name, corner in corners.items()]
+    return dict(zip(corners, _simulate(jobs, workers))), [row for row in rows if not row.get("samples")]
+
+
+def model(netlist, folder=FOLDER, workers=None, limits=LIMITS):
+    """Figures at every model corner, and the specification's rows without samples."""
+    corners, rows = specification(limits)
+    if not Path(netlist).is_file():
+        raise spice.SpiceError("no netlist %s" % netlist)
     text = Path(netlist).read_text()
-    for name, corner, scales in model_corners(corners) if with_model else ():
+    jobs, names = [], []
+    for name, corner, scales in model_corners(corners):
         variant = Path(folder) / ("%s.spice" % name)
         variant.parent.mkdir(parents=True, exist_ok=True)
         variant.write_text(scaled_netlist(text, scales))
         jobs.append((deck(variant, corner), Path(folder) / name))
-        keys.append((name, "model"))
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(_run, jobs))
-    nominal, mismatch, model = {}, {}, {}
-    for (name, sample), figures in zip(keys, results):
-        if sample is None:
-            nominal[name] = figures
-        elif sample == "model":
-            model[name] = figures
-        else:
-            mismatch.setdefault(name, []).append(figures)
-    return nominal, mismatch, rows, model
+        names.append(name)
+    return dict(zip(names, _simulate(jobs, workers))), [row for row in rows if not row.get("samples")]
 
 
-def statistic(values, kind):
-    values = np.asarray(values, dtype=float)
-    if values.size < 2:
-        raise ValueError("a statistic needs at least two samples")
-    if kind == "3sigma":
-        return float(values.mean() + 3 * values.std(ddof=1))
-    if kind == "mean":
-        return float(values.mean())
-    raise ValueError("unknown statistic %r" % kind)
-
-
-def judge(nominal, mismatch, rows):
-    """(row name, worst figure, where, limit text, met, stretch) for every row."""
+def judge(nominal, rows):
+    """(row name, worst figure, where, limit text, met, stretch) for every row, over the named runs."""
     verdicts = []
     for row in rows:
         figure = row["figure"].split(".", 1)[1]
-        if row.get("samples"):
-            per_corner = {name: statistic([s[figure] for s in mismatch[name]], row.get("statistic", "3sigma"))
-                          for name in row.get("corners", ["typical"])}
-        else:
-            per_corner = {name: values[figure] for name, values in nominal.items()}
+        per_corner = {name: values[figure] for name, values in nominal.items()}
         if "max" in row:
             where = max(per_corner, key=per_corner.get)
             value, met, limit = per_corner[where], per_corner[where] <= row["max"], "at most %g" % row["max"]
@@ -220,7 +187,7 @@ def judge(nominal, mismatch, rows):
 
 def judge_model(model, rows):
     """Every row without samples over the model corners, named ROW/model."""
-    verdicts = judge(model, {}, [row for row in rows if not row.get("samples")])
+    verdicts = judge(model, [row for row in rows if not row.get("samples")])
     return [(name + MODEL_SUFFIX, *rest) for name, *rest in verdicts]
 
 
@@ -240,24 +207,25 @@ def figure_table(heading, figures):
     return lines
 
 
-def report(netlist, nominal, mismatch, verdicts, samples, seed, command, model=None):
+def report(netlist, verdicts, command, nominal=None, model=None):
     lines = ["<!-- Generated by `%s`; rerun it rather than editing this file. -->" % command,
-             "# qaf after extraction, with the wires, in our own simulation",
-             "",
-             "benches/qaf_ac.sp on %s at every corner of the locked specification, with the kit's models, our spiral "
-             "model and the corner's temperature, %s. The command cannot take this netlist (see signoff/pending), so "
-             "this run stands in for its spec check." % (netlist, "and the Monte Carlo row with %d samples at each of "
-                                                         "its corners (the kit's mismatch libraries, ngspice seeds %d "
-                                                         "to %d)" % (samples, seed, seed + samples - 1) if samples
-                                                         else "without the Monte Carlo row"),
-             ""] + verdict_table(verdicts)
-    lines += [""] + figure_table("corner", nominal)
-    if model:
-        lines += ["", "## The sizing's model corners", "",
-                  "The same netlist with the metal's series resistance halved at every corner (the spirals' Rs and "
-                  "every drawn branch, stacks and heads included), the wires' inductance 20 % low and high, and every "
-                  "drawn branch 25 % more resistive, the last three at typical. These are our own corners, not the "
-                  "specification's, and a row missed here is held as ROW/model.", ""] + figure_table("corner", model)
+             "# qaf after extraction, with the wires, where the command does not run it", ""]
+    if nominal is not None:
+        lines += ["benches/qaf_ac.sp on %s at every corner of the locked specification, with the kit's models, our "
+                  "spiral model and the corner's temperature, without the Monte Carlo row. This run is for a layout "
+                  "fault's copy, whose extraction the command refuses." % netlist, ""]
+    else:
+        lines += ["benches/qaf_ac.sp on %s at the sizing's model corners: the metal's series resistance halved at "
+                  "every corner of the specification (the spirals' Rs and every drawn branch, stacks and heads "
+                  "included), the wires' inductance 20 %% low and high, and every drawn branch 25 %% more resistive, "
+                  "the last three at typical. These are our own corners, not the specification's, and a row missed "
+                  "here is held as ROW/model. The specification's corners and Monte Carlo are judged by the sign-off "
+                  "command on the same wired network." % netlist, ""]
+    lines += verdict_table(verdicts)
+    if nominal is not None:
+        lines += [""] + figure_table("corner", nominal)
+    if model is not None:
+        lines += [""] + figure_table("model corner", model)
     return "\n".join(lines) + "\n"
 
 
@@ -307,34 +275,29 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m boa_phase.resim", description=__doc__.splitlines()[0])
     parser.add_argument("netlist")
     parser.add_argument("--out")
-    parser.add_argument("--samples", type=int, default=40)
-    parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--crossings", action="store_true")
     parser.add_argument("--pending", default=str(PENDING))
-    parser.add_argument("--corners-only", action="store_true")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--crossings", action="store_true")
+    mode.add_argument("--corners-only", action="store_true")
     arguments = parser.parse_args(argv)
     argv = sys.argv[1:] if argv is None else list(argv)
     command = " ".join(["python -m boa_phase.resim"] + argv)
     try:
         if arguments.crossings:
             nominal, rows = crossings(arguments.netlist)
-            verdicts = judge(nominal, {}, rows)
+            verdicts = judge(nominal, rows)
+            text = crossing_report(arguments.netlist, nominal, verdicts, command)
         elif arguments.corners_only:
-            nominal, _, rows, model = simulate(arguments.netlist, 0, arguments.seed, with_model=False)
-            mismatch = {}
-            rows = [row for row in rows if not row.get("samples")]
-            verdicts = judge(nominal, {}, rows)
+            nominal, rows = nine_corners(arguments.netlist)
+            verdicts = judge(nominal, rows)
+            text = report(arguments.netlist, verdicts, command, nominal=nominal)
         else:
-            nominal, mismatch, rows, model = simulate(arguments.netlist, arguments.samples, arguments.seed)
-            verdicts = judge(nominal, mismatch, rows) + judge_model(model, rows)
+            figures, rows = model(arguments.netlist)
+            verdicts = judge_model(figures, rows)
+            text = report(arguments.netlist, verdicts, command, model=figures)
     except (spice.SpiceError, ValueError, KeyError) as error:
         sys.stderr.write("resim: %s\n" % error)
         return 1
-    if arguments.crossings:
-        text = crossing_report(arguments.netlist, nominal, verdicts, command)
-    else:
-        text = report(arguments.netlist, nominal, mismatch, verdicts, arguments.samples, arguments.seed, command,
-                      model)
     sys.stdout.write(text)
     if arguments.out:
         Path(arguments.out).write_text(text)

@@ -17,12 +17,14 @@ our own for the spirals. It writes `designs/qaf.sizing.toml` and, with `--report
 block in Magic from the sizing's floorplan, and `make pex` extracts it twice, as Magic's
 netlist with the spirals put back (the cell's `extracted` netlist for `signoff run`) and as
 our netlist with the drawn wires' resistance, inductance and coupling added
-(`doc/qaf-layout.md`). The command cannot take the netlist with the wires, so `make resim`
-runs the specification's rows on it at the nine corners and under mismatch and fails on a
-missed row, `make views` sets the block's figures at typical in every view beside the
-sizing's own, and `make crossings` (outside `make test`) runs the crossings of the
-specification's ranges (`runs/qaf-extracted.md`, `runs/qaf-views.md`,
-`runs/qaf-crossings.md`).
+(`doc/qaf-layout.md`). The command takes no inductor in an extracted netlist, so its ac bench
+is a command bench, `benches/qaf_ac_wired.sh`, which adds the drawn wires to the command's
+netlist for every corner and sample; the command thus judges every ac row on the block with
+its wires (`runs/qaf-signoff.md`). `make resim` runs what the command does not, the sizing's
+own model corners on the wired netlist, and fails on a missed row; `make views` sets the
+block's figures at typical in every view beside the sizing's own, and `make crossings`
+(outside `make test`) runs the crossings of the specification's ranges
+(`runs/qaf-extracted.md`, `runs/qaf-views.md`, `runs/qaf-crossings.md`).
 
 Under the block lie the central cells, each with a schematic, a layout, an extracted netlist
 and a characterisation at 19.5 GHz, and the package core: two families of networks (the ring
@@ -67,7 +69,7 @@ The package's command line:
 | `boa-phase variants` | the published variants A to D with 90 fF on the ring and on the bridge family, in ngspice and the reference, beside the paper's figures, with the hand calculation of the unloaded ring and a load sweep of A (`runs/variants.md`) |
 | `boa-phase corners` | the corner study of both families on ideal elements with the kit's corner factors, each point also with Raux shorted (`runs/corners.md`) |
 | `boa-phase size [FILE] [--report FILE]` | sizes a design problem (the qaf block on SG13G2 without a file): NSGA-II with the limits as constraints, then a local refinement, within a count of evaluations on the mna solver, confirmed in ngspice; writes the design point, with the problem it came from, to `designs/NAME.sizing.toml`, or exits 1, writes nothing and prints the single point that misses least. The block's sizing of 12,000 evaluations takes 10 to 20 minutes and is not part of `make test` |
-| `boa-phase check [SIZING...]` | recomputes every sizing on its own band and load, and holds ngspice and the figures the file states against the analytic reference (for the block: the scikit-rf reference of its device equivalents against ngspice on the kit's devices) |
+| `boa-phase check [SIZING...]` | recomputes every sizing on its own band and load and prints each comparison on its own line, named by its network. For a block sizing: ngspice against the scikit-rf reference on the network whose figures the file states (devices, the floorplan's wires and every coupling) at typical, and the kit's own devices against their equivalents with no wire, both within 0.5 deg and 1 %; the file's worst figures against the same network solved again over every corner, within 0.05 deg and 0.1 %. For an ideal sizing: ngspice and the file's figures against the lcapy reference, within 0.05 deg and 0.1 %. Exits 1 on any disagreement |
 | `boa-phase netlist TOPOLOGY --out FILE` | a SPICE subcircuit of a topology at its published values, or its sizing for no load |
 | `boa-phase schematic TOPOLOGY --out FILE` | the same as an xschem schematic, drawn in the network's own shape; with `--sizing FILE` the block with the kit's devices |
 
@@ -79,7 +81,10 @@ part of `make test`, and is set beside the kit's own deck in `runs/rules.md`.
 `make check-optimum` holds what a small search reports against the reference. `make study` reruns the
 studies (variants, corners, hand sizing, convergence and the robustness study of other bands and loads,
 `runs/robustness.md`) and the throughput benchmark; they take minutes and are not part of `make test`. A
-design problem is a small TOML file, described in `designs/example_ideal.toml`. Its load is a capacitance on
+design problem is a small TOML file, described in `designs/example_ideal.toml`. Its limits are the
+block's specification, from the package's own copy (`src/boa_phase/qaf_limits.toml`, written from the
+locked file by `make limits-copy`), unless the problem names a limits file of its own, so a problem sizes
+from any folder. Its load is a capacitance on
 each output pin or a one-port Touchstone file of the next stage's input, which scikit-rf reads; for ngspice
 the file is fitted by vector fitting to a small R, L and C subcircuit, and a fit worse than 0.5 % in
 admittance stops the run.

@@ -2,7 +2,7 @@
 
 The block is drawn from its sizing (`designs/qaf.sizing.toml`), extracted by our own flow
 with its wires and their coupling, and judged against the locked specification by the
-sign-off command and, where the command cannot take the netlist, by our own re-simulation.
+sign-off command, with our own re-simulation only where the command does not run.
 This page says how, what each view holds, and where the views part. The figures are in the
 runs it names.
 
@@ -90,29 +90,39 @@ floorplan's.
 
 ## What the sign-off judges, and what stands in
 
-`signoff run signoff/qaf.toml` judges DRC, LVS and area on the layout and every spec row
-on `build/pex/qaf.spice`. The command refuses `qaf_wired.spice` as the cell's extracted
-netlist (it holds L and K elements, which are no kit device, resistor or capacitor), so
-the rows it judges hold no wire inductance; that refusal is the `tool:` row
-`boa:pex:qaf_wired` of `signoff/pending`, and the rows it leaves unmet stand there with
-their figures. `make resim` stands in: `python -m boa_phase.resim` runs
-`benches/qaf_ac.sp` on `qaf_wired.spice` at the specification's nine corners with the
-kit's libraries and our spiral model, and the Monte Carlo row with 40 samples at each of
-its five corners (the kit's mismatch libraries, ngspice seeds 1 to 40, set by
-`.options seed`, which the kit's parameters draw from while the circuit is read). It also
-runs the sizing's own model corners on the same netlist: every corner with the metal's
-series resistance halved (both spirals' Rs and every drawn branch, whose stacks and heads
-cannot be told apart from its metal there, so this is harsher than the sizing's corner),
-the wires' inductance 20 % low and high, and every drawn branch 25 % more resistive, the
-last three at typical. Each row is judged over those as ROW/model. The run fails on a
-missed row that `signoff/pending` does not hold as `boa:resim:ROW`, and on a row held
-there that is met. It is part of `make test`.
+`signoff run signoff/qaf.toml` judges DRC, LVS and area on the layout, and every ac row on
+the block with its drawn wires. The command takes no L or K element in a cell's extracted
+netlist, so `build/pex/qaf.spice` (Magic's netlist with the spirals put back) stays the
+cell's `extracted` netlist, and the ac bench is a command bench, `benches/qaf_ac_wired.sh`.
+For every corner and Monte Carlo sample the command hands it its own copy of `qaf.spice`
+(`$SIGNOFF_NETLIST`) and its header (`$SIGNOFF_HEADER`: the corner's libraries, the mismatch
+libraries and seed of a sample, the temperature and our spiral model). The script runs
+`layout/pex_wired.py` on that netlist with `build/pex/qaf_drawn.json`, which adds the drawn
+wires' R, L and coupling exactly as `make pex` writes `qaf_wired.spice`, includes the header
+and the wired netlist before the body of `benches/qaf_ac.sp`, and runs ngspice in
+`$SIGNOFF_DIR`. It exits non-zero when the wiring fails, when ngspice fails or reports an
+error, and when a figure is not printed exactly once as a finite number. The figures it
+gives at typical and at r_high_c_low_hot equal our own run of `qaf_wired.spice` to six
+digits (`tests/test_qaf_ac_wired.py`). `benches/qaf_ac.sp` itself stays a plain deck that
+`signoff sim` and our own runs can use.
 
-At the nine corners every row is met after extraction. At the model corners the phase
-row is missed (4.55 deg with the metal's resistance halved, 4.20 deg with the wires'
-inductance 20 % high, runs/qaf-extracted.md), where the sizing's own network gives
-3.18 deg, so the drawn block is more sensitive to its wires than the network it was
-sized on. That row stands on `signoff/pending`.
+So the command judges the nine corners and the Monte Carlo row (40 samples at each of its
+five corners, the command's own seeds) on the wired network. Every row is met there
+(runs/qaf-signoff.md).
+
+`make resim` runs only what the command does not: the sizing's own model corners on
+`qaf_wired.spice`. These are every specification corner with the metal's series resistance
+halved (both spirals' Rs and every drawn branch, whose stacks and heads cannot be told apart
+from its metal there, so this is harsher than the sizing's corner), the wires' inductance
+20 % low and high, and every drawn branch 25 % more resistive, the last three at typical.
+Each row is judged over those as ROW/model. The run fails on a missed row that
+`signoff/pending` does not hold as `boa:resim:ROW`, and on a row held there that is met. It
+is part of `make test`.
+
+At the model corners the phase row is missed (4.55 deg with the metal's resistance halved,
+4.20 deg with the wires' inductance 20 % high, runs/qaf-extracted.md), where the sizing's own
+network gives 3.18 deg, so the drawn block is more sensitive to its wires than the network it
+was sized on. That row stands on `signoff/pending`.
 
 ## The views at typical
 
@@ -153,13 +163,19 @@ that resistance 25 % high.
 
 `tests/faults/raux_short.patch` paints a Metal2 bar from head to head of both Raux in the
 layout script, and `tests/faults/cmim_halved.patch` draws CN at half its length. Each
-rebuilds with `make layout pex` in the command's copy. The entries with `fails =
-"spec:gain_error"` and `fails = "spec:phase_error"` are judged by the command on
-`qaf.spice`, where both rows already fail without the fault, so the command reports that
-they can catch nothing and both stand on `signoff/pending`. The entries with `command =
-"make resim-corners"` are judged by our run on the netlist with the wires at the nine corners, where the layout
-extraction writes what is drawn: CN keeps its drawn size, and the bar becomes a drawn
-branch from head to head of each Raux with its own R and L.
+rebuilds with `make layout pex` in the command's copy, which also remakes
+`build/pex/qaf_drawn.json`, so the command bench would read the drawn fault. The extraction
+writes what is drawn: CN keeps its drawn size, and the bar becomes a drawn branch from head
+to head of each Raux with its own R and L.
+
+The entries with `fails = "spec:gain_error"` and `fails = "spec:phase_error"` cannot catch
+anything, because the command refuses the faulted copy's extraction before any bench runs:
+"XCN is cap_cmim area=378.69 in the schematic and area=189.35 in the layout", and "rppd: 2 in
+the layout, 4 in the schematic (parallel ones as one); 7 nets in the layout, 9 in the
+schematic". Every run of the row then gives no value, and no item goes from pass to fail.
+Both entries stay, each with a `tool:` row on `signoff/pending` that quotes the refusal. The
+entries with `command = "make resim-corners"` stand in: our run of the copy's wired netlist
+at the nine corners, which fails on the missed row.
 
 Our run on each fault's wired netlist (built in a copy of the tree, as the faults check does):
 
@@ -172,7 +188,10 @@ Our run on each fault's wired netlist (built in a copy of the tree, as the fault
 Both catches are narrow. In the sizing's own model both Raux shorted give 0.299 and CN
 halved 3.45 deg, inside the phase row (runs/qaf-sizing.md), so the cmim fault is caught only
 because the drawn block is more sensitive than the sizing's network (see the model corners
-above). The figures come from `make resim` run in a copy of the tree with each patch applied and built with `make layout pex` (runs/qaf-fault-raux_short.md, runs/qaf-fault-cmim_halved.md).
+above). The figures come from `python -m boa_phase.resim` run, before the command bench
+landed, in a copy of the tree with each patch applied and built with `make layout pex`
+(runs/qaf-fault-raux_short.md, runs/qaf-fault-cmim_halved.md); their nine-corner rows are what
+`make resim-corners` judges now.
 
 ## The crossings
 

@@ -17,3 +17,12 @@ benches/char.sp at 19.5 GHz and 27 C, typical models (res_typ, cap_typ), run on 
 | spiral_500p | shunt C at LB (fF) | 5.853 | 5.853 | 1.0000 |
 | rc_test | rppd R (ohm) | 98.16 | 98.16 | 1.0000 |
 | rc_test | cap_cmim C (fF) | 151.6 | 152.5 | 1.0059 |
+
+Our extraction replaces Magic's capacitance of the spiral metal by the model's Cox and Cs, so the extracted spirals above equal the schematic's by construction and say nothing of the model. The table below sets Magic's own capacitance of each spiral extracted alone (our cut layout with the nofill layers removed, build/pex/CELL/alone_NAME) beside the model's Cox and Cs at the same geometry. Magic's count is a second calculation from the kit's extraction coefficients, not a field solution.
+
+| cell | spiral | Magic LA to substrate (fF) | Magic LB to substrate (fF) | model Cox (fF) | Magic LA to LB (fF) | model Cs (fF) | apart by more than 10 % |
+|---|---|---|---|---|---|---|---|
+| spiral_150p | L1 (spiral_150p_pcell) | 12.561 | 12.561 | 12.242 | 2.851 | 2.220 | Cs |
+| spiral_500p | L1 (spiral_500p_pcell) | 20.477 | 22.859 | 15.851 | 12.858 | 7.926 | Cox at LA, Cox at LB, Cs |
+| qaf | L1 (qaf_LN_pcell) | 13.558 | 13.557 | 13.129 | 3.285 | 2.402 | Cs |
+| qaf | L2 (qaf_LP_pcell) | 25.037 | 27.555 | 19.348 | 14.868 | 8.992 | Cox at LA, Cox at LB, Cs |

@@ -712,3 +712,42 @@ until that part lands.
      - ``signoff/qaf.toml`` and ``signoff/pending`` (``qaf:faults:raux_short``,
        ``qaf:faults:cmim_halved``, quoting the refusal of this project's run); the stand-in
        entries catch both faults in the faults check.
+   * - D3-U3
+     - A field solution (Palace) of the block's spirals and a feed loop put the model's L at
+       0.80 to 0.85, its Rs at 0.45 to 0.49 and its shunt C at 1.8 to 2.0 times, and the
+       wires' R at 0.34; with those factors the laid-out block gave 6.2 deg at typical and
+       7.5 deg at rc_low_cold (the review's figures).
+     - high
+     - Fit the model's coefficients, keeping its form, to our own field solutions over a
+       geometry grid; let the residuals set the model corners; size the block again on it.
+     - ``make em`` (``layout/em_*.py``, ``runs/em-spirals.md``: 20 spirals and 2 feed loops
+       at 17, 19.5 and 22 GHz, LP at 642 pH, 3.75 ohm and 13.3 fF, close to the review's),
+       ``make fit`` (``boa_phase.emfit``, ``models/em/fit.toml``, ``runs/em-fit.md``, the
+       fitted form and coefficients in the spiral inductor model document) with
+       ``tests/test_emfit.py`` and ``tests/test_em.py``. On the fitted model the laid-out
+       block gives 3.08 deg at typical and 4.54 deg at r_high_c_low_cold, and a gain error of
+       0.290 (``runs/qaf-fitted.md``), listed as ``boa:resim:phase_error/fitted`` and
+       ``boa:resim:gain_error/fitted``. The block sized on the fitted model is not yet built.
+   * - D3-V4
+     - Once the command meets the rows on the first block, switching the sign-off to the
+       fitted model would move the same layout past its rows, and a met row may not return
+       to the list.
+     - medium
+     - The fitted model stays in the sizing and our re-simulation until the block sized on
+       it lands; the sign-off's model switches in that landing.
+     - ``element_values(..., model="fitted")`` beside the unchanged first set, the default
+       staying ``first`` in the sizing, the extraction and ``signoff/qaf.toml``;
+       ``make resim-fitted`` in ``make test`` holds the fitted figures against their pending
+       rows.
+   * - D3-V5
+     - A volume mesh of a spiral's metal at the 0.65 um skin depth would need about 36 GB
+       (the review's estimate).
+     - medium
+     - The volume check runs on the feed loop; ``make em`` states each solve's memory and
+       time and refuses a mesh estimated above 16 GB.
+     - ``layout/em_solve.py`` (the guard, with its test in ``tests/test_em.py``) and
+       ``runs/em-spirals.md``. gds2palace's volume mesh with skin layers took 4.3 GB on LP
+       and 1.8 GB on the feed loop, so both were run: the metal as a volume gives 1.29
+       (LP) and 1.37 (feed loop) times the R of the surface impedance at 19.5 GHz, and the
+       fit scales every R of the table by those ratios. No other spiral was solved with its
+       metal as a volume.

@@ -13,9 +13,12 @@ postsim value that leaves its Ls out, and the explicit L is what the K elements 
 Magic's capacitances of a net sit at its junction, or at its pin where it has none.
 Every wire's R moves with temperature, and an rppd written with postsim=1 gets back the
 contact resistance of each head, which the kit's model then leaves to the extraction.
+With --model fitted the spirals (their substrate branch included) and the wires' R take the
+model fitted to our field solutions (models/em/fit.toml) instead of the first one.
 
-    python3 layout/pex_wired.py CELL SCHEMATIC EXTRACTED DRAWN.json OUT
+    python3 layout/pex_wired.py CELL SCHEMATIC EXTRACTED DRAWN.json OUT [--model first|fitted] [--fit FILE]
 """
+import argparse
 import json
 import math
 import os
@@ -27,8 +30,9 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "src"))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pex_netlist  # noqa: E402
-from boa_phase.inductor import (TM2_SHEET, TM2_TC, TM2_THICKNESS, element_values,  # noqa: E402
-                                skin_temperature_coefficient)
+from boa_phase import drawn  # noqa: E402
+from boa_phase.inductor import (FIT, MODELS, TM2_SHEET, TM2_TC, TM2_THICKNESS, element_values,  # noqa: E402
+                                load_fit, skin_temperature_coefficient)
 
 PIN_ORDER = {"inductor2": ("LA", "LB", "sub"), "rppd": ("1", "2", "bulk"), "cap_cmim": ("top", "bottom")}
 SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12, "f": 1e-15}
@@ -226,7 +230,24 @@ def read_drawn(path):
     return inductors, matrix
 
 
-def build(cell, schematic_path, extracted_path, drawn_path, command="layout/pex_wired.py"):
+def fitted_resistance(entry, drawn_path, chosen):
+    """R and tc1 of a drawn branch on the fitted model, from the parts that wire_inductance.py writes."""
+    parts, other = entry.get("parts"), entry.get("r_other")
+    if not isinstance(parts, list) or not parts or not isinstance(other, (int, float)):
+        raise WiringError("%s: the inductor %s has no parts and r_other for the fitted model; rebuild it with "
+                          "layout/wire_inductance.py" % (drawn_path, entry["name"]))
+    for part in parts:
+        for key in ("layer", "sheet", "thickness", "r_dc", "length"):
+            if not isinstance(part, dict) or key not in part:
+                raise WiringError("%s: a part of the inductor %s has no %s" % (drawn_path, entry["name"], key))
+    return drawn.branch_resistance(parts, other, chosen)
+
+
+def build(cell, schematic_path, extracted_path, drawn_path, command="layout/pex_wired.py", model="first", fit=None):
+    """The wired netlist's text; fit names the fit file of the fitted model (models/em/fit.toml)."""
+    if model not in MODELS:
+        raise WiringError("model %r is none of %s" % (model, ", ".join(MODELS)))
+    chosen = "first" if model == "first" else load_fit(FIT if fit is None else fit).coefficients
     ports, extracted = subcircuit(extracted_path, cell)
     schematic_ports, schematic = subcircuit(schematic_path, cell)
     if ports != schematic_ports:
@@ -321,17 +342,21 @@ def build(cell, schematic_path, extracted_path, drawn_path, command="layout/pex_
         raise WiringError("the extracted netlist holds %d spirals and the schematic %d"
                           % (len(spirals), sum(1 for kind, _, _ in wanted.values() if kind == "inductor2")))
 
-    # the substrate branch of each spiral at its own terminal nodes
+    # the substrate branch of each spiral at its own terminal nodes, on the fitted model its values too
     out = []
     for entry in lines:
         if isinstance(entry, str):
             out.append(entry)
             continue
         _, words = entry
-        spiral, side = re.fullmatch(r"(?:Cox|Csi|Rsi)(L\d+)_(L[AB])", words[0]).groups()
-        name, renamed, _ = spirals[spiral]
+        kind, spiral, side = re.fullmatch(r"(Cox|Csi|Rsi)(L\d+)_(L[AB])", words[0]).groups()
+        name, renamed, sizes = spirals[spiral]
         pin = renamed[0] if side == "LA" else renamed[1]
-        if words[0].startswith("Cox"):
+        if model != "first":
+            w, s, d, turns = sizes
+            values = element_values(w, s, d, int(round(turns)), model=chosen)
+            words = words[:3] + ["%.6g" % dict(Cox=values.cox, Csi=values.csi, Rsi=values.rsi)[kind]] + words[4:]
+        if kind == "Cox":
             out.append(" ".join([words[0], pin] + words[2:]))
         else:
             out.append(" ".join(words))
@@ -340,16 +365,17 @@ def build(cell, schematic_path, extracted_path, drawn_path, command="layout/pex_
     inductance = {}
     for spiral, (name, renamed, sizes) in sorted(spirals.items()):
         w, s, d, turns = sizes
-        model = element_values(w, s, d, int(round(turns)))
-        hot = element_values(w, s, d, int(round(turns)), temperature=127.0)
-        tc1 = (hot.rs / model.rs - 1) / 100.0
+        values = element_values(w, s, d, int(round(turns)), model=chosen)
+        hot = element_values(w, s, d, int(round(turns)), temperature=127.0, model=chosen)
+        tc1 = (hot.rs / values.rs - 1) / 100.0
         middle = node("%s_mid" % name)
-        out.append("* %s (x%s of the schematic) written out: the model's Rs, Ls and Cs, so that its Ls can be coupled"
-                   % (name, name))
-        out.append("Rs%s %s %s %.6g tc1=%.6g" % (name, renamed[0], middle, model.rs, tc1))
-        out.append("L%s %s %s %.6g" % (name, middle, renamed[1], model.ls))
-        out.append("Cs%s %s %s %.6g" % (name, renamed[0], renamed[1], model.cs))
-        inductance[name] = ("L" + name, model.ls)
+        label = "model's" if model == "first" else "%s model's" % model
+        out.append("* %s (x%s of the schematic) written out: the %s Rs, Ls and Cs, so that its Ls can be coupled"
+                   % (name, name, label))
+        out.append("Rs%s %s %s %.6g tc1=%.6g" % (name, renamed[0], middle, values.rs, tc1))
+        out.append("L%s %s %s %.6g" % (name, middle, renamed[1], values.ls))
+        out.append("Cs%s %s %s %.6g" % (name, renamed[0], renamed[1], values.cs))
+        inductance[name] = ("L" + name, values.ls)
     for entry in shorts:
         for end in (entry["start"], entry["end"]):
             if end not in terminal_node:
@@ -370,7 +396,9 @@ def build(cell, schematic_path, extracted_path, drawn_path, command="layout/pex_
         if not (isinstance(own, (int, float)) and own > 0 and entry["r_ac"] > 0):
             raise WiringError("the drawn wire %s has no positive R and L" % entry["name"])
         middle = "w_" + name
-        out.append("Rw_%s %s %s %.6g tc1=%.6g" % (name, terminal_node[entry["start"]], middle, entry["r_ac"], WIRE_TC))
+        resistance, coefficient = ((entry["r_ac"], WIRE_TC) if model == "first"
+                                   else fitted_resistance(entry, drawn_path, chosen))
+        out.append("Rw_%s %s %s %.6g tc1=%.6g" % (name, terminal_node[entry["start"]], middle, resistance, coefficient))
         out.append("Lw_%s %s %s %.6g" % (name, middle, terminal_node[entry["end"]], own))
         inductance[entry["name"]] = ("Lw_" + name, own)
         index_of[entry["name"]] = index
@@ -399,23 +427,28 @@ def build(cell, schematic_path, extracted_path, drawn_path, command="layout/pex_
             count += 1
             out.append("K%d %s %s %.6g" % (count, inductance[first][0], inductance[second][0], k))
 
-    header = ["* %s with its drawn wires, written by %s" % (cell, command),
-              ".subckt %s %s" % (cell, " ".join(ports))]
+    header = ["* %s with its drawn wires, written by %s" % (cell, command)]
+    if model != "first":
+        header.append("* spirals and wires on the %s model, not the sign-off's" % model)
+    header.append(".subckt %s %s" % (cell, " ".join(ports)))
     return "\n".join(header + out + [".ends %s" % cell, ""])
 
 
 def main(argv):
-    if len(argv) != 6:
-        sys.stderr.write(__doc__)
-        return 2
-    cell, schematic, extracted, drawn_path, out = argv[1:]
+    parser = argparse.ArgumentParser(prog="layout/pex_wired.py", description=__doc__.splitlines()[0])
+    for name in ("cell", "schematic", "extracted", "drawn", "out"):
+        parser.add_argument(name)
+    parser.add_argument("--model", default="first", choices=MODELS)
+    parser.add_argument("--fit", help="fit file of the fitted model (models/em/fit.toml)")
+    arguments = parser.parse_args(argv[1:])
     try:
-        text = build(cell, schematic, extracted, drawn_path,
-                     command=" ".join(["python3", "layout/pex_wired.py"] + argv[1:]))
+        text = build(arguments.cell, arguments.schematic, arguments.extracted, arguments.drawn,
+                     command=" ".join(["python3", "layout/pex_wired.py"] + argv[1:]), model=arguments.model,
+                     fit=arguments.fit)
     except (WiringError, ValueError) as error:
         sys.stderr.write("pex_wired: %s\n" % error)
         return 1
-    with open(out, "w") as handle:
+    with open(arguments.out, "w") as handle:
         handle.write(text)
     return 0
 

@@ -489,7 +489,8 @@ def extract(gds, cell, topology, stack_path=STACK):
         for flow in net_flows:
             kind = "spiral" if net.mutual_only else "short" if net.name in shorts else "wire"
             inductors.append({"name": flow.name, "net": net.name, "start": flow.start, "end": flow.end, "kind": kind,
-                              "r_dc": flow.resistance_dc, "r_ac": flow.resistance_ac, "length": flow.length})
+                              "r_dc": flow.resistance_dc, "r_ac": flow.resistance_ac, "length": flow.length,
+                              "parts": flow.parts, "r_other": flow.resistance_other})
             if kind == "short":
                 inductors[-1]["nets"] = list(shorts[net.name])
         if net.junction:

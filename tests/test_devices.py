@@ -67,6 +67,7 @@ def test_corner_factors_by_hand():
 
 import dataclasses
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -422,3 +423,59 @@ def test_a_failed_deck_or_a_missing_value_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda deck, folder: "rppd_r0 = 1.0\n")
     with pytest.raises(spice.SpiceError, match="printed 0 times"):
         devices.corner_table(tmp_path / "run")
+
+
+# the fitted model's corners, on coefficients of our own instead of the kit's
+
+FIT = Path(__file__).resolve().parent / "cases" / "em" / "fit.toml"
+KIT = dict(rppd_sheet=260.0, rppd_end=35.0, rppd_width_offset=0.012, rppd_area_cap=1e-17, rppd_perimeter_cap=1e-17,
+           rppd_head_length=0.5, cmim_area_cap=1.5e-15, cmim_perimeter_cap=4e-17, cmim_series_r=1.0)
+
+
+@pytest.fixture
+def fitted_table():
+    rows = devices.model_rows(model="fitted", fit=FIT)
+    return devices.CornerTable(tuple(devices.Corner(**row, **KIT) for row in rows), devices.LIMITS, "fitted", FIT)
+
+
+def test_the_fitted_table_moves_each_term_at_its_own_corners(fitted_table):
+    fit = inductor.read_fit(FIT)
+    names = fitted_table.names
+    values = devices.spiral_values([6.3], [2.1], [77.89], [2], fitted_table)
+    spiral = inductor.element_values(6.3e-6, 2.1e-6, 77.89e-6, 2, model=fit.coefficients)
+    typical = names.index("typical")
+    assert values["ls"][0, typical] == spiral.ls and values["rs"][0, typical] == spiral.rs
+    low, high = fit.residuals["spiral_l"]
+    assert values["ls"][0, names.index("spiral_l_low")] == pytest.approx(spiral.ls * (1 + low), rel=1e-12)
+    assert values["ls"][0, names.index("spiral_l_high")] == pytest.approx(spiral.ls * (1 + high), rel=1e-12)
+    low, high = fit.residuals["spiral_cox"]
+    column = names.index("spiral_cox_low")
+    assert values["cox"][0, column] == pytest.approx(spiral.cox * (1 + low), rel=1e-12)
+    assert values["csi"][0, column] == pytest.approx(spiral.csi * (1 + low), rel=1e-12)
+    assert values["rsi"][0, column] == pytest.approx(spiral.rsi / (1 + low), rel=1e-12)
+    cold = inductor.element_values(6.3e-6, 2.1e-6, 77.89e-6, 2, temperature=-40.0, model=fit.coefficients)
+    low, high = fit.residuals["spiral_rs"]
+    assert values["rs"][0, names.index("rc_low_cold_rs_low")] == pytest.approx(cold.rs * (1 + low), rel=1e-12)
+    assert values["cs"][0, names.index("spiral_cs_high")] == pytest.approx(
+        spiral.cs * (1 + fit.residuals["spiral_cs"][1]), rel=1e-12)
+
+
+def test_the_fitted_wires_take_the_crowding_factor_of_their_width(fitted_table):
+    fit = inductor.read_fit(FIT)
+    a, b = fit.coefficients.wire_crowding
+    depth = math.sqrt(0.011 * 3e-6 / (math.pi * 19.5e9 * 4e-7 * math.pi))
+    values = devices.wire_values([100.0, 100.0], [5.0, 10.0], "metal7", fitted_table)
+    names = fitted_table.names
+    for row, width in enumerate((5.0, 10.0)):
+        factor = 1 + a * (width * 1e-6 / depth) ** b
+        assert values["r"][row, names.index("typical")] == pytest.approx(0.011 * 100 / width * factor, rel=1e-9)
+        high = fit.residuals["wire_r"][1]
+        assert values["r"][row, names.index("wire_r_high")] == pytest.approx(
+            0.011 * 100 / width * factor * (1 + high), rel=1e-9)
+    # the wider wire crowds more, unlike the skin factor of the first model
+    assert values["r"][1, 0] * 2 > values["r"][0, 0]
+
+
+def test_a_table_of_the_other_model_is_refused(fitted_table):
+    with pytest.raises(ValueError, match="first model corners"):
+        devices.CornerTable(fitted_table.corners, devices.LIMITS, "first")

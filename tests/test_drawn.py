@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boa_phase import drawn, partial
+from boa_phase import drawn, inductor, partial
 from boa_phase.inductor import bar_mutual, bar_self
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -301,3 +301,29 @@ def test_a_garbled_schematic_fails(tmp_path, text, words):
     path.write_text(text)
     with pytest.raises(drawn.DrawnError, match=words):
         drawn.schematic_geometry(path)
+
+
+def test_a_bars_parts_give_its_width_and_either_models_resistance(stack):
+    flows, _ = drawn.extract([bar_net(stack, "one", 0.0)])
+    flow = flows[0][2][0]
+    tm2 = stack.conductors["TopMetal2"]
+    (part,) = [part for part in flow.parts if part["r_dc"] > 0]
+    assert part["layer"] == "TopMetal2" and part["length"] == pytest.approx(99.9, rel=1e-9)
+    assert tm2.sheet * part["length"] / part["r_dc"] == pytest.approx(5.0, rel=1e-9)
+    assert flow.resistance_other == pytest.approx(0.0, abs=1e-12)
+    resistance, coefficient = drawn.branch_resistance(flow.parts, flow.resistance_other)
+    assert resistance == pytest.approx(flow.resistance_ac, rel=1e-9) and coefficient == drawn.WIRE_TC
+    fitted = inductor.Coefficients(1.0, 2.0, 0.0, 0.2, (0.4, 0.45), wire_crowding=(0.3, 0.5))
+    resistance, coefficient = drawn.branch_resistance(flow.parts, flow.resistance_other, fitted)
+    factor = inductor.crowding_factor(5e-6, tm2.sheet, tm2.thickness * 1e-6, 0.3, 0.5)
+    assert resistance == pytest.approx(flow.resistance_dc * factor, rel=1e-9)
+    assert coefficient == pytest.approx(inductor.TM2_TC * (1 - 0.25 * (factor - 1) / factor), rel=1e-9)
+
+
+def test_a_metal_that_carries_nothing_adds_nothing():
+    parts = [dict(layer="TopMetal2", sheet=0.011, thickness=3.0, r_dc=0.1, length=50.0),
+             dict(layer="TopMetal1", sheet=0.018, thickness=2.0, r_dc=1e-15, length=1e-6)]
+    fitted = inductor.Coefficients(1.0, 2.0, 0.0, 0.2, (0.4, 0.45), wire_crowding=(0.3, 0.5))
+    alone, _ = drawn.branch_resistance(parts[:1], 0.2, fitted)
+    both, _ = drawn.branch_resistance(parts, 0.2, fitted)
+    assert both == pytest.approx(alone, rel=1e-12)

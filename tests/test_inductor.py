@@ -488,3 +488,25 @@ def test_a_broken_crossover_width_is_refused_and_its_neighbours_pass():
     inductor.check_geometry(7.82e-6, 2.1e-6, 120e-6, 2)
     inductor.check_geometry(7.9e-6, 2.1e-6, 120e-6, 2)
     inductor.check_geometry(7.8e-6, 2.1e-6, 66e-6, 1)
+
+
+# the first model, unchanged beside the fitted one: values of the model before the fitted set existed
+
+@pytest.mark.parametrize("args, temperature, expected", [
+    ((6.3e-6, 2.1e-6, 77.89e-6, 2), 27.0,
+     (6.889388644209202e-10, 6.206166515890297, 1.8261189488771175, 8.992051997391973e-15, 1.9348203497809897e-14,
+      1.1431581669346316e-14, 4608.497669874278)),
+    ((8e-6, 2.1e-6, 66e-6, 1), 125.0,
+     (1.6904361416869133e-10, 2.320972335065361, 0.4195323397716994, 2.2202847483095423e-15, 1.2241857116589344e-14,
+      7.979345838813221e-15, 6602.3479305661385)),
+    ((6e-6, 2.1e-6, 60e-6, 2), -40.0,
+     (5.201669954168719e-10, 4.701190753026009, 1.6647314516749179, 7.925560202426969e-15, 1.5850802576327083e-14,
+      None, None)),
+])
+@pytest.mark.parametrize("model", [{}, {"model": "first"}, {"model": inductor.FIRST}])
+def test_the_first_model_keeps_every_value_bit_for_bit(args, temperature, expected, model):
+    spiral = inductor.element_values(*args, temperature=temperature, **model)
+    found = (spiral.ls, spiral.rs, spiral.rs_dc, spiral.cs, spiral.cox, spiral.csi, spiral.rsi)
+    for value, pinned in zip(found, expected):
+        if pinned is not None:
+            assert value == pinned

@@ -272,3 +272,55 @@ def test_an_rppd_with_postsim_gets_its_heads_contact_back(case):
 
 def test_an_rppd_without_postsim_keeps_its_heads_in_the_model(case):
     assert not any(name.startswith("Rhead") for name in elements(build(case)))
+
+
+# the fitted model
+
+FIT = ROOT / "tests" / "cases" / "em" / "fit.toml"
+
+
+def with_parts(folder):
+    path = folder / "drawn.json"
+    result = json.loads(path.read_text())
+    for entry in result["inductors"]:
+        entry["parts"] = [dict(layer="TopMetal2", sheet=0.011, thickness=3.0, r_dc=entry["r_dc"] / 2,
+                               length=entry["length"]),
+                          dict(layer="Metal5", sheet=0.088, thickness=0.49, r_dc=entry["r_dc"] / 4, length=2.0)]
+        entry["r_other"] = entry["r_dc"] / 4
+    path.write_text(json.dumps(result))
+
+
+def test_the_fitted_netlist_takes_the_fitted_spiral_and_wires(case):
+    from boa_phase import drawn, inductor
+    with_parts(case)
+    text = pex_wired.build("pair", str(case / "schematic.spice"), str(case / "extracted.spice"),
+                           str(case / "drawn.json"), model="fitted", fit=FIT)
+    found = elements(text)
+    fitted = inductor.read_fit(FIT).coefficients
+    spiral = element_values(8e-6, 2.1e-6, 66e-6, 1, model=fitted)
+    assert float(found["RsL1"][2]) == pytest.approx(spiral.rs, rel=1e-5)
+    assert float(found["LL1"][2]) == pytest.approx(spiral.ls, rel=1e-5)
+    assert float(found["CsL1"][2]) == pytest.approx(spiral.cs, rel=1e-5)
+    assert float(found["CoxL1_LA"][2]) == pytest.approx(spiral.cox, rel=1e-5)
+    assert float(found["CsiL1_LB"][2]) == pytest.approx(spiral.csi, rel=1e-5)
+    assert float(found["RsiL1_LB"][2]) == pytest.approx(spiral.rsi, rel=1e-5)
+    assert found["CoxL1_LA"][:2] == ["in_L1_LA", "L1_LA_sub"]
+    entry = next(e for e in json.loads((case / "drawn.json").read_text())["inductors"] if e["name"] == "mid.1")
+    resistance, coefficient = drawn.branch_resistance(entry["parts"], entry["r_other"], fitted)
+    assert float(found["Rw_mid_1"][2]) == pytest.approx(resistance, rel=1e-5)
+    assert float(found["Rw_mid_1"][3].partition("=")[2]) == pytest.approx(coefficient, rel=1e-5)
+    # the wires' L stays the drawn one
+    assert found["Lw_mid_1"] == ["w_mid_1", "mid_a", "4e-11"]
+    assert "not the sign-off's" in text.splitlines()[1]
+
+
+def test_the_fitted_netlist_needs_the_parts_of_every_wire_and_the_fit(case):
+    with pytest.raises(pex_wired.WiringError, match="drawn.json: the inductor in.1 has no parts"):
+        pex_wired.build("pair", str(case / "schematic.spice"), str(case / "extracted.spice"),
+                        str(case / "drawn.json"), model="fitted", fit=FIT)
+    with_parts(case)
+    with pytest.raises(ValueError, match="none.toml"):
+        pex_wired.build("pair", str(case / "schematic.spice"), str(case / "extracted.spice"),
+                        str(case / "drawn.json"), model="fitted", fit=case / "none.toml")
+    # the first model needs neither
+    assert "RsL1" in build(case)

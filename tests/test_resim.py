@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -151,3 +152,89 @@ def test_a_run_of_the_corners_alone_leaves_the_other_pending_rows_alone():
     # a judged row that is held open and met still fails
     assert resim.verdict(verdicts, {"phase_error"}, judged_only=True) == [
         "phase_error: met with 2, so its pending row must go"]
+
+
+# the fitted model's elements
+
+FITTED = """* a wired netlist on the fitted model in short
+RsLP a m 3.3 tc1=0.0034
+LLP m b 5.9e-10
+CsLP a b 13.5f
+CoxL2_LA a s 39.2f
+CsiL2_LA s 0 23.2f
+RsiL2_LA s 0 2273.5
+Lw_inp_1 w_inp_1 b 2.5e-11
+K1 LLP Lw_inp_1 0.04
+K2 Lw_inp_1 Lw_inp_2 0.1
+"""
+
+
+def test_the_fitted_corners_scale_the_spirals_l_cs_and_shunt_branch():
+    lines = resim.scaled_netlist(FITTED, dict(Cs=1.1, Shunt=0.8)).splitlines()
+    assert lines[3] == "CsLP a b 1.485e-14"
+    assert lines[4] == "CoxL2_LA a s 3.136e-14" and lines[5] == "CsiL2_LA s 0 1.856e-14"
+    assert lines[6] == "RsiL2_LA s 0 2841.88"
+    assert lines[1] == "RsLP a m 3.3 tc1=0.0034" and lines[7] == "Lw_inp_1 w_inp_1 b 2.5e-11"
+
+
+@pytest.mark.parametrize("scale", [0.81, 1.21])
+def test_a_spiral_l_corner_keeps_the_partial_mutuals(scale):
+    lines = resim.scaled_netlist(FITTED, dict(Ls=scale)).splitlines()
+    assert lines[2] == "LLP m b %.6g" % (5.9e-10 * scale)
+    # K of the spiral and a wire falls with the square root of the spiral's scale; K of two wires stays
+    assert float(lines[8].split()[3]) == pytest.approx(0.04 / math.sqrt(scale), rel=1e-5)
+    assert lines[9] == "K2 Lw_inp_1 Lw_inp_2 0.1"
+    assert lines[7] == "Lw_inp_1 w_inp_1 b 2.5e-11"
+
+
+def test_a_netlist_without_a_shunt_branch_fails_its_corner():
+    with pytest.raises(ValueError, match="Shunt"):
+        resim.scaled_netlist(WIRED.replace("RsiLP_LA a s 6600\n", ""), dict(Shunt=1.1))
+
+
+def test_the_fitted_run_takes_no_other_mode_and_fails_without_its_fit(tmp_path):
+    netlist = tmp_path / "x.spice"
+    netlist.write_text(FITTED)
+    assert resim.main([str(netlist), "--model", "fitted", "--corners-only"]) == 2
+    assert resim.main([str(netlist), "--model", "fitted", "--fit", str(tmp_path / "none.toml")]) == 1
+
+
+def test_a_deck_of_the_fitted_model_includes_its_library(tmp_path, monkeypatch):
+    netlist = tmp_path / "x.spice"
+    netlist.write_text("* empty\n")
+    library = tmp_path / "fitted.lib"
+    monkeypatch.setitem(resim.LIBRARIES, "fitted", library)
+    with pytest.raises(spice.SpiceError, match="no spiral library"):
+        resim.deck(netlist, dict(temp=27), "fitted")
+    library.write_text("* fitted\n")
+    assert ".include %s\n" % library.resolve() in resim.deck(netlist, dict(temp=27), "fitted")
+    assert ".include %s\n" % resim.MODEL.resolve() in resim.deck(netlist, dict(temp=27))
+
+
+def test_each_model_holds_only_its_own_pending_rows(tmp_path, monkeypatch):
+    pending = tmp_path / "pending"
+    pending.write_text("boa:resim:phase_error/model  x\nboa:resim:phase_error/fitted  y\n")
+    found = {}
+
+    def fake(netlist, folder=None, workers=None, limits=None, model="first", fit=None):
+        return {"a": row(4.5, 0.8)}, ROWS[:1]
+    def record(verdicts, names, judged_only=False):
+        found[verdicts[0][0]] = sorted(names)
+        return []
+    monkeypatch.setattr(resim, "model", fake)
+    monkeypatch.setattr(resim, "verdict", record)
+    netlist = tmp_path / "x.spice"
+    netlist.write_text(FITTED)
+    assert resim.main([str(netlist), "--pending", str(pending)]) == 0
+    assert resim.main([str(netlist), "--model", "fitted", "--pending", str(pending)]) == 0
+    assert found == {"phase_error/model": ["phase_error/model"], "phase_error/fitted": ["phase_error/fitted"]}
+
+
+def test_the_first_model_is_set_beside_the_fitted_one():
+    first = {"typical": row(1.0, 0.8), "cold": row(2.0, 0.75, 0.2)}
+    fitted = {"typical": row(3.0, 0.85), "cold": row(4.0, 0.7, 0.3), "spiral_cs_high": row(8.0, 0.7)}
+    text = resim.beside_table("a.spice", first, "b.spice", fitted)
+    assert "| cold | 2.000 | 4.000 | 0.2000 | 0.3000 | 0.7500 | 0.7000 |" in text
+    assert "spiral_cs_high" not in text
+    with pytest.raises(ValueError, match="no corner cold"):
+        resim.beside_table("a.spice", first, "b.spice", {"typical": row(3.0, 0.85)})

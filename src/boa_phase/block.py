@@ -730,15 +730,15 @@ wrdata kit.txt voi voq
 """
 
 
-def kit_voltages(shared, freqs, load, folder):
-    """VOI and VOQ of the kit's devices at typical, from ngspice."""
-    from . import netlist, spice
+def kit_voltages(shared, freqs, load, folder, model="first"):
+    """VOI and VOQ of the kit's devices at typical, from ngspice, with the spiral library of the model."""
+    from . import netlist, resim, spice
     points, start, stop = netlist.sweep(freqs)
     if isinstance(load, (int, float)):
         loads = "\n".join("cl%s %s 0 %s" % (pin, pin, netlist.number(load)) for pin in ("ip", "in", "qp", "qn"))
     else:
         loads = load.subcircuit("pinload") + "\n".join("xl%s %s pinload" % (pin, pin) for pin in ("ip", "in", "qp", "qn"))
-    deck = KIT_DECK.format(models=spice.kit_models(), model=Path("models/sg13g2_spiral.lib").resolve(),
+    deck = KIT_DECK.format(models=spice.kit_models(), model=resim.LIBRARIES[model].resolve(),
                            subcircuit=kit_subcircuit(shared), loads=loads, points=points,
                            start=netlist.number(start), stop=netlist.number(stop))
     spice.run(deck, folder)
@@ -784,7 +784,7 @@ def reference_check(evaluated, freqs, load, centre, folder, corner="typical"):
     values = {name: float(value[0, index]) for name, value in device_values(evaluated.candidates, network).items()}
     admittance = load if isinstance(load, (int, float)) else load.admittance(freqs)
     reference = rfreference.figures(network, values, freqs, admittance, centre=centre)
-    voi, voq = kit_voltages(evaluated.candidates.shared, freqs, load, folder)
+    voi, voq = kit_voltages(evaluated.candidates.shared, freqs, load, folder, evaluated.candidates.table.model)
     kit = {key: float(value) for key, value in figures.figures(freqs, voi, voq, centre=centre).items()}
     return reference, kit
 
@@ -835,12 +835,15 @@ def differences(first, second, phase, relative):
     return wrong
 
 
-def size(case, evaluations, seed, folder, progress=print):
-    """The block's search, its design point and every check of it; raises where any check fails."""
+def size(case, evaluations, seed, folder, progress=print, model="first"):
+    """The block's search, its design point and every check of it; raises where any check fails.
+
+    model is the spiral and wire model of the corner table, "first" or "fitted".
+    """
     from . import optimize, spice
 
     folder = Path(folder)
-    table = devices.corner_table(folder / "corner_table", limits=case.limits)
+    table = devices.corner_table(folder / "corner_table", limits=case.limits, model=model)
     grid = search_grid(case.freqs, case.centre)
     if case.capacitance is not None:
         search_load = full_load = spice_load = case.capacitance

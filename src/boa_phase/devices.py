@@ -154,32 +154,66 @@ GRID = 0.01
 RPPD_MIN_LENGTH = 0.5
 RPPD_MAX = 1000.0
 
-# Our model corners beside the specification's: every one of its corners again with the
-# metal's series resistance (spirals and wires) halved, because the skin factor of the
-# model is about twice a 2-D estimate; and the wires' inductance 20 % low and high at
-# typical, because the return path of a wire on chip is not known to better than that; and
-# the via stacks and rppd heads at the device terminals 25 % more resistive at typical, because
-# the drawn layout's own solution of those paths (layout/wire_inductance.py) reads 10 to 20 %
-# above our count of cuts and strips (runs/qaf-views.md).
+# Our model corners beside the specification's. For the first model: every one of its
+# corners again with the metal's series resistance (spirals and wires) halved, because the
+# skin factor of the model is about twice a 2-D estimate; and the wires' inductance 20 % low
+# and high at typical, because the return path of a wire on chip is not known to better than
+# that; and the via stacks and rppd heads at the device terminals 25 % more resistive at
+# typical, because the drawn layout's own solution of those paths (layout/wire_inductance.py)
+# reads 10 to 20 % above our count of cuts and strips (runs/qaf-views.md).
 HALF_RS = "_half_rs"
 WIRE_L_CORNERS = (("wires_l_low", 0.8), ("wires_l_high", 1.2))
 STACK_R_CORNERS = (("stacks_r_high", 1.25),)
 
+# For the fitted model every fitted term sits at each end of its residual over the field
+# solutions (models/em/fit.toml) at typical, and the spirals' Rs at its low end at every
+# cold corner and at its high end at every hot one. The stack corner stays.
+SCALES = ("spiral_rs_scale", "spiral_l_scale", "spiral_cs_scale", "spiral_shunt_scale", "wire_r_scale",
+          "wire_l_scale", "stack_r_scale")
+FITTED_TERMS = (("spiral_l", "spiral_l_scale"), ("spiral_cs", "spiral_cs_scale"),
+                ("spiral_cox", "spiral_shunt_scale"), ("wire_l", "wire_l_scale"), ("wire_r", "wire_r_scale"))
+RS_LOW, RS_HIGH = "_rs_low", "_rs_high"
 
-def model_rows(limits=LIMITS):
-    """Every corner of the table in order: name, temp, res, cap, spiral_rs_scale, wire_l_scale, stack_r_scale."""
+
+def residual_ends(residual):
+    """The scales at the two ends of a residual (least, greatest), low end first, whatever their order."""
+    first, second = (1.0 + float(value) for value in residual)
+    return min(first, second), max(first, second)
+
+
+def _scaled(corner, name, **scales):
+    row = dict(corner, name=name, **{key: 1.0 for key in SCALES})
+    row.update(scales)
+    return row
+
+
+def model_rows(limits=LIMITS, model="first", fit=None):
+    """Every corner of the table in order: name, temp, res, cap and the scales of SCALES.
+
+    fit is the path of the fit file for the fitted model (models/em/fit.toml by default).
+    """
+    if model not in inductor.MODELS:
+        raise ValueError("model=%r is none of %s" % (model, ", ".join(inductor.MODELS)))
     specification = corners(limits)
-    rows = [dict(c, spiral_rs_scale=1.0, wire_l_scale=1.0, stack_r_scale=1.0) for c in specification]
-    rows += [dict(c, name=c["name"] + HALF_RS, spiral_rs_scale=0.5, wire_l_scale=1.0, stack_r_scale=1.0)
-             for c in specification]
+    rows = [_scaled(c, c["name"]) for c in specification]
     typical = [c for c in specification if c["res"] == "typ" and c["cap"] == "typ"]
     if len(typical) != 1:
         raise ValueError("%s: the wire corners need exactly one typical corner, and there are %d"
                          % (limits, len(typical)))
-    rows += [dict(typical[0], name=name, spiral_rs_scale=1.0, wire_l_scale=scale, stack_r_scale=1.0)
-             for name, scale in WIRE_L_CORNERS]
-    rows += [dict(typical[0], name=name, spiral_rs_scale=1.0, wire_l_scale=1.0, stack_r_scale=scale)
-             for name, scale in STACK_R_CORNERS]
+    if model == "first":
+        rows += [_scaled(c, c["name"] + HALF_RS, spiral_rs_scale=0.5, wire_r_scale=0.5) for c in specification]
+        rows += [_scaled(typical[0], name, wire_l_scale=scale) for name, scale in WIRE_L_CORNERS]
+    else:
+        residuals = inductor.load_fit(inductor.FIT if fit is None else fit).residuals
+        low, high = residual_ends(residuals["spiral_rs"])
+        rows += [_scaled(c, c["name"] + RS_LOW, spiral_rs_scale=low) for c in specification
+                 if c["temp"] < inductor.NOMINAL_TEMPERATURE]
+        rows += [_scaled(c, c["name"] + RS_HIGH, spiral_rs_scale=high) for c in specification
+                 if c["temp"] > inductor.NOMINAL_TEMPERATURE]
+        for term, scale in FITTED_TERMS:
+            for end, value in zip(("low", "high"), residual_ends(residuals[term])):
+                rows.append(_scaled(typical[0], "%s_%s" % (term, end), **{scale: value}))
+    rows += [_scaled(typical[0], name, stack_r_scale=scale) for name, scale in STACK_R_CORNERS]
     return rows
 
 
@@ -224,7 +258,7 @@ class Corner:
     temp: float
     res: str
     cap: str
-    spiral_rs_scale: float     # of the spirals' Rs and the wires' R
+    spiral_rs_scale: float     # of the spirals' Rs
     wire_l_scale: float
     stack_r_scale: float       # of the via stacks' and rppd heads' R at the device terminals
     rppd_sheet: float          # ohm/sq
@@ -236,28 +270,32 @@ class Corner:
     cmim_area_cap: float       # F/um2
     cmim_perimeter_cap: float  # F/um
     cmim_series_r: float       # ohm
+    spiral_l_scale: float = 1.0
+    spiral_cs_scale: float = 1.0
+    spiral_shunt_scale: float = 1.0    # of Cox and Csi, and Rsi by its inverse
+    wire_r_scale: float = 1.0
 
 
 @dataclass(frozen=True)
 class CornerTable:
-    """The corners of the limits file, the same with the metal's resistance halved, then the two wire corners and
-    the stack corner."""
+    """The corners of the limits file, then our model corners of the model (model_rows)."""
     corners: tuple
     limits: Path = LIMITS
+    model: str = "first"
+    fit: Path = None
 
     def __post_init__(self):
         if not isinstance(self.corners, tuple) or not all(isinstance(c, Corner) for c in self.corners):
             raise ValueError("a corner table holds a tuple of Corner")
-        expected = [(r["name"], r["temp"], r["res"], r["cap"], r["spiral_rs_scale"], r["wire_l_scale"],
-                     r["stack_r_scale"]) for r in model_rows(self.limits)]
-        found = [(c.name, c.temp, c.res, c.cap, c.spiral_rs_scale, c.wire_l_scale, c.stack_r_scale)
-                 for c in self.corners]
+        expected = [(r["name"], r["temp"], r["res"], r["cap"]) + tuple(r[key] for key in SCALES)
+                    for r in model_rows(self.limits, self.model, self.fit)]
+        found = [(c.name, c.temp, c.res, c.cap) + tuple(getattr(c, key) for key in SCALES) for c in self.corners]
         if found != expected:
             missing = [row[0] for row in expected if row not in found]
             extra = [row[0] for row in found if row not in expected]
-            raise ValueError("the corner table does not hold the corners of %s and our model corners "
+            raise ValueError("the corner table does not hold the corners of %s and our %s model corners "
                              "in order (missing %s, unexpected %s)"
-                             % (self.limits, ", ".join(missing) or "none", ", ".join(extra) or "none"))
+                             % (self.limits, self.model, ", ".join(missing) or "none", ", ".join(extra) or "none"))
         for corner in self.corners:
             for field in COEFFICIENTS:
                 value = getattr(corner, field)
@@ -384,16 +422,20 @@ def fit_cmim(capacitance, resistance, where=""):
     return dict(cmim_area_cap=float(area_cap), cmim_perimeter_cap=float(perimeter_cap), cmim_series_r=series)
 
 
-def corner_table(folder="build/runs/corner_table", limits=LIMITS):
+def corner_table(folder="build/runs/corner_table", limits=LIMITS, model="first", fit=None):
     """The corner table, measured in ngspice from the kit's models: one deck a corner, one after another."""
+    if model not in inductor.MODELS:
+        raise ValueError("model=%r is none of %s" % (model, ", ".join(inductor.MODELS)))
+    if model == "fitted":
+        inductor.load_fit(inductor.FIT if fit is None else fit)
     fitted = {}
     for corner in corners(limits):
         where = Path(folder) / corner["name"]
         values = measure(corner, where)
         fitted[(corner["res"], corner["cap"], corner["temp"])] = dict(
             **fit_rppd(values["rppd_r"], values["rppd_c"], where), **fit_cmim(values["cmim_c"], values["cmim_r"], where))
-    found = [Corner(**row, **fitted[(row["res"], row["cap"], row["temp"])]) for row in model_rows(limits)]
-    return CornerTable(tuple(found), Path(limits))
+    found = [Corner(**row, **fitted[(row["res"], row["cap"], row["temp"])]) for row in model_rows(limits, model, fit)]
+    return CornerTable(tuple(found), Path(limits), model, None if fit is None else Path(fit))
 
 
 # equivalents
@@ -462,15 +504,22 @@ def cmim_values(w_um, l_um, table):
 
 
 @functools.lru_cache(maxsize=1 << 16)
-def _spiral(w_um, s_um, d_um, nr_r, temp):
-    spiral = inductor.element_values(w_um / 1e6, s_um / 1e6, d_um / 1e6, nr_r, temperature=temp)
+def _spiral(w_um, s_um, d_um, nr_r, temp, model="first"):
+    spiral = inductor.element_values(w_um / 1e6, s_um / 1e6, d_um / 1e6, nr_r, temperature=temp, model=model)
     return spiral.rs, spiral.ls, spiral.cs, spiral.cox, spiral.csi, spiral.rsi
+
+
+def _coefficients(table):
+    if table.model == "first":
+        return "first"
+    return inductor.load_fit(inductor.FIT if table.fit is None else table.fit).coefficients
 
 
 def spiral_values(w_um, s_um, d_um, nr_r, table):
     """The pi model of inductor2 at every corner's temperature, shape (candidates, corners).
 
-    Rs is scaled by each corner's spiral_rs_scale. Every geometry and temperature is
+    Rs, Ls and Cs are scaled by each corner's own scale, and the shunt branch (Cox and Csi,
+    Rsi by the inverse) by its spiral_shunt_scale. Every geometry and temperature is
     evaluated once and kept, because a search meets the same spirals again.
     """
     table = _table(table)
@@ -487,22 +536,29 @@ def spiral_values(w_um, s_um, d_um, nr_r, table):
     w, s, d, turns = (np.broadcast_to(array, (count,)) for array in (w, s, d, turns))
 
     temps = table.column("temp")
+    model = _coefficients(table)
     values = np.empty((6, count, temps.size))
     for i in range(count):
         for j, temp in enumerate(temps):
-            values[:, i, j] = _spiral(float(w[i]), float(s[i]), float(d[i]), int(turns[i]), float(temp))
+            values[:, i, j] = _spiral(float(w[i]), float(s[i]), float(d[i]), int(turns[i]), float(temp), model)
     values[0] *= table.column("spiral_rs_scale")
+    values[1] *= table.column("spiral_l_scale")
+    values[2] *= table.column("spiral_cs_scale")
+    shunt = table.column("spiral_shunt_scale")
+    values[3] *= shunt
+    values[4] *= shunt
+    values[5] /= shunt
     return dict(zip(("rs", "ls", "cs", "cox", "csi", "rsi"), values))
 
 
 def wire_values(length_um, width_um, layer, table):
     """R, L and the whole wire's C to the substrate of a straight top-metal wire, shape (candidates, corners).
 
-    R is the sheet resistance with the skin factor at 19.5 GHz and the metal's own
-    temperature coefficient, L is Grover's bar, C is Magic's area and edge
-    coefficients. Only the two long sides count as edge, because the ends join the
-    terminals they connect. R moves with the temperature and the corner's metal
-    resistance scale, L with its wire scale; C does not move.
+    R is the sheet resistance with the model's factor at 19.5 GHz (the skin factor, or
+    the fitted crowding factor of the width) and its temperature coefficient, L is
+    Grover's bar, C is Magic's area and edge coefficients. Only the two long sides count
+    as edge, because the ends join the terminals they connect. R moves with the
+    temperature and the corner's wire_r_scale, L with its wire_l_scale; C does not move.
     """
     table = _table(table)
     if layer not in WIRE_LAYERS:
@@ -511,10 +567,9 @@ def wire_values(length_um, width_um, layer, table):
     length, width = _pair(_geometry("length", length_um, device=layer),
                           _geometry("width", width_um, min_width, None, layer))
     ones = np.ones(len(table.corners))
-    skin = inductor.skin_factor(sheet, thickness)
-    drift = inductor.skin_temperature_coefficient(sheet, thickness, coefficient)
+    skin, drift = inductor.wire_resistance_factor(width * 1e-6, sheet, thickness, coefficient, _coefficients(table))
     r = (sheet * length / width * skin * (1 + drift * (table.column("temp") - inductor.NOMINAL_TEMPERATURE))
-         * table.column("spiral_rs_scale"))
+         * table.column("wire_r_scale"))
     inductance = np.array([[inductor.bar_self(a * 1e-6, b * 1e-6, thickness)]
                            for a, b in zip(length[:, 0], width[:, 0])])
     c = (area_cap * length * width + edge_cap * 2 * length) * 1e-18

@@ -15,6 +15,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from . import inductor
 from .inductor import skin_factor
 
 # mu0/4pi in henry per um
@@ -397,6 +398,44 @@ class Flow:
     resistance_dc: float    # the metal and the vias inside it, with the contact cuts
     resistance_ac: float    # the same with each metal's skin factor
     length: float           # current-weighted length of the path
+    # each metal's share of resistance_dc with its sheet, thickness (um) and current-weighted
+    # length (um), and the rest of resistance_dc (vias and contacts)
+    parts: list = field(default_factory=list)
+    resistance_other: float = 0.0
+
+
+# the top metals, whose resistance factor the field solutions fit, by their names in the stack
+TOP_METALS = {"TopMetal2": inductor.TM2_TC, "TopMetal1": inductor.TM1_TC}
+# a drawn branch is mostly TopMetal2, so its other metals, stacks and heads take that metal's skin-corrected coefficient
+WIRE_TC = inductor.skin_temperature_coefficient(inductor.TM2_SHEET, inductor.TM2_THICKNESS, inductor.TM2_TC)
+
+
+# ohm
+NEGLIGIBLE = 1e-9
+
+
+def branch_resistance(parts, other, model="first"):
+    """A branch's resistance and temperature coefficient from its metal parts (Flow.parts) and the rest.
+
+    A top metal takes the model's factor at the width the current sees, its sheet
+    times its current-weighted length over its DC resistance (the drawn width of a
+    straight wire); the other metals keep the skin factor. The whole branch moves with
+    the coefficient of its metal, weighted by resistance.
+    """
+    total, weighted, metal = float(other), 0.0, 0.0
+    for part in parts:
+        sheet, thickness, r_dc = float(part["sheet"]), float(part["thickness"]) * 1e-6, float(part["r_dc"])
+        # a metal that carries next to nothing of the current has no width worth the name
+        if part["layer"] in TOP_METALS and r_dc > NEGLIGIBLE and float(part["length"]) > 0:
+            width = sheet * float(part["length"]) / r_dc * 1e-6
+            factor, coefficient = inductor.wire_resistance_factor(width, sheet, thickness, TOP_METALS[part["layer"]],
+                                                                  model)
+        else:
+            factor, coefficient = skin_factor(sheet, thickness), WIRE_TC
+        total += r_dc * factor
+        weighted += r_dc * factor * coefficient
+        metal += r_dc * factor
+    return total, (weighted / metal if metal > 0 else WIRE_TC)
 
 
 class Piece:
@@ -731,8 +770,17 @@ class Piece:
         size = np.where(bars.axis == 0, bars.hi[:, 0] - bars.lo[:, 0],
                         np.where(bars.axis == 1, bars.hi[:, 1] - bars.lo[:, 1], bars.hi[:, 2] - bars.lo[:, 2]))
         length = float(np.abs(current) @ size)
+        parts, metal = [], 0.0
+        weights = np.abs(current[:2 * self.count]) * size[:2 * self.count]
+        for k, layer in enumerate(self.layers):
+            share = float(power[self.part == layer].sum())
+            on_layer = np.tile(self.cells[:, 0] == k, 2)
+            conductor = self.stack.conductors[layer]
+            parts.append(dict(layer=layer, sheet=conductor.sheet, thickness=conductor.thickness, r_dc=share,
+                              length=float(weights[on_layer].sum())))
+            metal += share
         return Flow(name, start, end, current, float(power.sum()) + contact_r,
-                    float(power @ self.skin) + contact_r, length)
+                    float(power @ self.skin) + contact_r, length, parts, float(power.sum()) - metal + contact_r)
 
     def density(self, potential):
         """Magnitude of the current per um of width in every cell (A/um), from the fluxes through its sides."""

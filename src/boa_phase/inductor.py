@@ -4,8 +4,11 @@ The element values come from the same formulas as models/sg13g2_spiral.lib: Moha
 current-sheet inductance plus the loop inductance of the two feed leads, Yue and Wong's
 skin-corrected series resistance and their oxide and substrate shunt branches, with the
 layer stack of the kit's typical interconnect technology file and the capacitance
-coefficients of the kit's Magic extraction rules. Lengths inside the geometry code are
-in micrometres, as in the PCell; everything returned is in SI units.
+coefficients of the kit's Magic extraction rules. A second coefficient set, "fitted", keeps
+that form with Mohan's coefficients, a current-crowding factor for Rs and multipliers of the
+capacitances fitted to our own field solutions (models/em/fit.toml, written by
+boa_phase.emfit; models/sg13g2_spiral_fitted.lib is its ngspice twin). Lengths inside the
+geometry code are in micrometres, as in the PCell; everything returned is in SI units.
 """
 
 import argparse
@@ -15,6 +18,7 @@ import os
 import pathlib
 import re
 import subprocess
+import tomllib
 from dataclasses import dataclass
 
 import numpy as np
@@ -148,6 +152,155 @@ def skin_temperature_coefficient(sheet, thickness, coefficient, frequency=SKIN_F
     return coefficient * (1 - (1 - g) / 2)
 
 
+def crowding_factor(width, sheet, thickness, a, b, frequency=SKIN_FREQUENCY):
+    """Current-crowding factor of the fitted model, 1 + a (w/delta)^b, for a width in metres (a float or an array)."""
+    depth = math.sqrt(sheet * thickness / (math.pi * frequency * MU0))
+    return 1 + a * (width / depth) ** b
+
+
+def crowding_temperature_coefficient(width, sheet, thickness, coefficient, a, b, frequency=SKIN_FREQUENCY):
+    """First-order temperature coefficient of the crowded resistance.
+
+    The depth grows with the square root of the resistivity, so (w/delta)^b falls as
+    rho^(-b/2) and R follows rho to the power 1 - (b/2)(F - 1)/F.
+    """
+    factor = crowding_factor(width, sheet, thickness, a, b, frequency)
+    return coefficient * (1 - b / 2 * (factor - 1) / factor)
+
+
+# model choice
+
+MODELS = ("first", "fitted")
+FIT = pathlib.Path(__file__).resolve().parents[2] / "models" / "em" / "fit.toml"
+# terms whose residual over the field solutions sets a model corner
+RESIDUAL_TERMS = ("spiral_l", "spiral_rs", "spiral_c_a", "spiral_c_b", "spiral_cox", "spiral_cs", "wire_l", "wire_r")
+
+
+class FitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Coefficients:
+    """One coefficient set of the model.
+
+    crowding and wire_crowding are None for Yue and Wong's one-sided skin factor, or (a, b)
+    of the crowding factor 1 + a (w/delta)^b with delta at frequency; cox_area, cox_edge and
+    cs multiply the kit's area and edge coefficients and the model's Cs.
+    """
+    c1: float
+    c2: float
+    c3: float
+    c4: float
+    crowding: tuple = None
+    cox_area: float = 1.0
+    cox_edge: float = 1.0
+    cs: float = 1.0
+    wire_crowding: tuple = None
+    frequency: float = SKIN_FREQUENCY
+
+
+FIRST = Coefficients(C1, C2, C3, C4)
+
+
+@dataclass(frozen=True)
+class Fit:
+    """The fitted coefficients with their residuals, field over model less one, as (least, greatest)."""
+    coefficients: Coefficients
+    residuals: dict
+    wire_l_ratio: float
+    table: str
+    path: str
+
+
+def _fit_number(path, data, section, key, kind="positive"):
+    """One number of a fit file: kind "positive", "not negative" or "finite"."""
+    try:
+        value = data[section][key]
+    except (KeyError, TypeError):
+        raise FitError("%s: no key %s.%s" % (path, section, key))
+    good = not isinstance(value, bool) and isinstance(value, numbers.Real) and math.isfinite(value) and (
+        kind == "finite" or (value > 0 if kind == "positive" else value >= 0))
+    if not good:
+        raise FitError("%s: key %s.%s=%r is not a %s number" % (path, section, key, value, kind))
+    return float(value)
+
+
+def read_fit(path=None):
+    """The coefficient set and residuals of a fit file (FIT by default); a missing or garbled file or key raises
+    FitError."""
+    path = pathlib.Path(FIT if path is None else path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise FitError("%s: cannot read the fit file (%s); it is written by python -m boa_phase.emfit"
+                       % (path, getattr(error, "strerror", None) or error))
+    except tomllib.TOMLDecodeError as error:
+        raise FitError("%s: not TOML: %s" % (path, error))
+    table = data.get("table")
+    if not isinstance(table, str) or not table:
+        raise FitError("%s: no key table naming the solutions it was fitted to" % path)
+    spiral = [_fit_number(path, data, "spiral", key, kind) for key, kind in (
+        ("c1", "positive"), ("c2", "positive"), ("c3", "finite"), ("c4", "finite"), ("crowding_a", "not negative"),
+        ("crowding_b", "positive"), ("cox_area", "positive"), ("cox_edge", "positive"), ("cs", "positive"))]
+    wire = [_fit_number(path, data, "wire", key, kind) for key, kind in (
+        ("crowding_a", "not negative"), ("crowding_b", "positive"), ("l_ratio", "positive"))]
+    residuals = {}
+    for term in RESIDUAL_TERMS:
+        value = data.get("residual", {}).get(term) if isinstance(data.get("residual"), dict) else None
+        if value is None:
+            raise FitError("%s: no key residual.%s" % (path, term))
+        if (not isinstance(value, list) or len(value) != 2
+                or not all(isinstance(v, numbers.Real) and not isinstance(v, bool) and math.isfinite(v) and v > -1
+                           for v in value) or value[0] > value[1]):
+            raise FitError("%s: key residual.%s=%r is not [least, greatest] above -1" % (path, term, value))
+        residuals[term] = (float(value[0]), float(value[1]))
+    c1, c2, c3, c4, a, b, cox_area, cox_edge, cs = spiral
+    coefficients = Coefficients(c1, c2, c3, c4, (a, b), cox_area, cox_edge, cs, (wire[0], wire[1]))
+    return Fit(coefficients, residuals, wire[2], table, str(path))
+
+
+_FITS = {}
+
+
+def load_fit(path=None):
+    """read_fit, kept while the file's time and size stay the same."""
+    path = pathlib.Path(FIT if path is None else path)
+    try:
+        stamp = path.stat()
+        key = (str(path.resolve()), stamp.st_mtime_ns, stamp.st_size)
+    except OSError:
+        return read_fit(path)
+    if key not in _FITS:
+        _FITS[key] = read_fit(path)
+    return _FITS[key]
+
+
+def coefficients(model):
+    """The coefficient set of a model: "first", "fitted" (models/em/fit.toml) or a Coefficients itself."""
+    if isinstance(model, Coefficients):
+        return model
+    if model == "first":
+        return FIRST
+    if model == "fitted":
+        return load_fit().coefficients
+    raise ValueError("model=%r is none of %s" % (model, ", ".join(MODELS)))
+
+
+def wire_resistance_factor(width, sheet, thickness, coefficient, model="first"):
+    """The factor from DC to the model's resistance of a top-metal wire, and its temperature coefficient.
+
+    width in metres. The first model takes Yue and Wong's skin factor, which does not
+    depend on the width, and the fitted one the wires' crowding factor.
+    """
+    chosen = coefficients(model)
+    if chosen.wire_crowding is None:
+        return skin_factor(sheet, thickness), skin_temperature_coefficient(sheet, thickness, coefficient)
+    a, b = chosen.wire_crowding
+    return (crowding_factor(width, sheet, thickness, a, b, chosen.frequency),
+            crowding_temperature_coefficient(width, sheet, thickness, coefficient, a, b, chosen.frequency))
+
+
 def bar_self(length, width, thickness):
     """Partial self-inductance of a straight rectangular bar (Grover)."""
     return MU0 * length / (2 * math.pi) * (
@@ -190,8 +343,12 @@ class Spiral:
         return self.ls_spiral + self.ls_leads
 
 
-def element_values(w, s, d, nr_r, postsim=0, temperature=NOMINAL_TEMPERATURE):
-    """Element values of the pi model for a PCell geometry (w, s, d in metres), at a temperature in C."""
+def element_values(w, s, d, nr_r, postsim=0, temperature=NOMINAL_TEMPERATURE, model="first"):
+    """Element values of the pi model for a PCell geometry (w, s, d in metres), at a temperature in C.
+
+    model is "first", "fitted" or a Coefficients.
+    """
+    chosen = coefficients(model)
     check_geometry(w, s, d, nr_r)
     if isinstance(temperature, bool) or not isinstance(temperature, numbers.Real) or not math.isfinite(temperature):
         raise ValueError("temperature=%r is not a temperature in C" % (temperature,))
@@ -203,8 +360,8 @@ def element_values(w, s, d, nr_r, postsim=0, temperature=NOMINAL_TEMPERATURE):
     outer = inner + 2 * turns * width + 2 * (turns - 1) * (space + TURN_GRID)
     average = (outer + inner) / 2
     fill = (outer - inner) / (outer + inner)
-    ls_spiral = MU0 * turns ** 2 * average * 1e-6 * C1 / 2 * (
-        math.log(C2 / fill) + C3 * fill + C4 * fill ** 2)
+    ls_spiral = MU0 * turns ** 2 * average * 1e-6 * chosen.c1 / 2 * (
+        math.log(chosen.c2 / fill) + chosen.c3 * fill + chosen.c4 * fill ** 2)
 
     # feed leads, from the pin edge to the centre line of the turn they join
     x_via = grid_fix(width / ROOT2 + space / 2) + grid_fix(space * 0.4143) + 2 * TURN_GRID
@@ -227,10 +384,19 @@ def element_values(w, s, d, nr_r, postsim=0, temperature=NOMINAL_TEMPERATURE):
     r_tm2 = TM2_SHEET * length_tm2 / width
     r_tm1 = TM1_SHEET * length_tm1 / width
     rs_dc = r_tm2 + r_tm1 + r_vias
-    ac_tm2 = r_tm2 * skin_factor(TM2_SHEET, TM2_THICKNESS)
-    ac_tm1 = r_tm1 * skin_factor(TM1_SHEET, TM1_THICKNESS) + r_vias
-    coefficient = (ac_tm2 * skin_temperature_coefficient(TM2_SHEET, TM2_THICKNESS, TM2_TC)
-                   + ac_tm1 * skin_temperature_coefficient(TM1_SHEET, TM1_THICKNESS, TM1_TC)) / (ac_tm2 + ac_tm1)
+    if chosen.crowding is None:
+        ac_tm2 = r_tm2 * skin_factor(TM2_SHEET, TM2_THICKNESS)
+        ac_tm1 = r_tm1 * skin_factor(TM1_SHEET, TM1_THICKNESS) + r_vias
+        coefficient = (ac_tm2 * skin_temperature_coefficient(TM2_SHEET, TM2_THICKNESS, TM2_TC)
+                       + ac_tm1 * skin_temperature_coefficient(TM1_SHEET, TM1_THICKNESS, TM1_TC)) / (ac_tm2 + ac_tm1)
+    else:
+        a, b = chosen.crowding
+        f = chosen.frequency
+        ac_tm2 = r_tm2 * crowding_factor(w, TM2_SHEET, TM2_THICKNESS, a, b, f)
+        ac_tm1 = r_tm1 * crowding_factor(w, TM1_SHEET, TM1_THICKNESS, a, b, f) + r_vias
+        coefficient = (ac_tm2 * crowding_temperature_coefficient(w, TM2_SHEET, TM2_THICKNESS, TM2_TC, a, b, f)
+                       + ac_tm1 * crowding_temperature_coefficient(w, TM1_SHEET, TM1_THICKNESS, TM1_TC, a, b, f)
+                       ) / (ac_tm2 + ac_tm1)
     rs = (ac_tm2 + ac_tm1) * (1 + coefficient * (temperature - NOMINAL_TEMPERATURE))
 
     # Same-metal edges facing across s. The leads of one or two turns face each other
@@ -263,7 +429,7 @@ def element_values(w, s, d, nr_r, postsim=0, temperature=NOMINAL_TEMPERATURE):
     side_tm2 = TM2_SIDEWALL / (space + TM2_SIDEWALL_OFFSET)
     side_tm1 = TM1_SIDEWALL / (space + TM1_SIDEWALL_OFFSET)
     cs = ((side_tm2 * (end_facing_tm2 + turn_facing / turns ** 2) + side_tm1 * end_facing_tm1) * 1e-18
-          + overlaps * (width * 1e-6) ** 2 * EPS0 * ER_OXIDE / OXIDE_TM1_TM2)
+          + overlaps * (width * 1e-6) ** 2 * EPS0 * ER_OXIDE / OXIDE_TM1_TM2) * chosen.cs
 
     # Cox: area and edge coefficients of each metal, half at each end. TopMetal2 over a
     # TopMetal1 crossing sees TopMetal1 and not the substrate. Facing edges lose their
@@ -273,13 +439,17 @@ def element_values(w, s, d, nr_r, postsim=0, temperature=NOMINAL_TEMPERATURE):
     area_tm1 = width * length_tm1
     edge_tm2 = 2 * length_tm2 - 2 * (end_facing_tm2 + turn_facing)
     edge_tm1 = 2 * length_tm1 - 2 * end_facing_tm1
-    cox = (TM2_AREA_CAP * area_tm2 + TM2_EDGE_CAP * edge_tm2
-           + TM1_AREA_CAP * area_tm1 + TM1_EDGE_CAP * edge_tm1) * 1e-18 / 2
+    area_cap_tm2, edge_cap_tm2 = chosen.cox_area * TM2_AREA_CAP, chosen.cox_edge * TM2_EDGE_CAP
+    area_cap_tm1, edge_cap_tm1 = chosen.cox_area * TM1_AREA_CAP, chosen.cox_edge * TM1_EDGE_CAP
+    cox = (area_cap_tm2 * area_tm2 + edge_cap_tm2 * edge_tm2
+           + area_cap_tm1 * area_tm1 + edge_cap_tm1 * edge_tm1) * 1e-18 / 2
 
     # Csi and Rsi: the substrate under the plates and under the fringe, each edge
-    # counting as a strip of edge/area coefficient width (9.6 um for TopMetal2)
-    footprint = (area_tm2 + edge_tm2 * TM2_EDGE_CAP / TM2_AREA_CAP
-                 + area_tm1 + edge_tm1 * TM1_EDGE_CAP / TM1_AREA_CAP) * 1e-12
+    # counting as a strip of edge/area coefficient width (9.6 um for TopMetal2). With
+    # the fitted multipliers it is the area that gives the fitted Cox with the kit's area
+    # coefficients alone.
+    footprint = (chosen.cox_area * area_tm2 + edge_tm2 * edge_cap_tm2 / TM2_AREA_CAP
+                 + chosen.cox_area * area_tm1 + edge_tm1 * edge_cap_tm1 / TM1_AREA_CAP) * 1e-12
     csi = footprint / 2 * EPS0 * ER_SILICON / SUBSTRATE_DEPTH
     rsi = 2 * RHO_SUBSTRATE * SUBSTRATE_DEPTH / footprint
     if postsim:

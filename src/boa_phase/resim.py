@@ -7,6 +7,7 @@ is done here, with the same ac deck, the kit's models and our spiral model:
     python -m boa_phase.resim NETLIST [--out FILE]       the sizing's model corners, ROW/model
     python -m boa_phase.resim NETLIST --corners-only     the nine corners, for the layout faults
     python -m boa_phase.resim NETLIST --crossings        the crossings, once outside CI
+    python -m boa_phase.resim NETLIST --model fitted     the nine corners and the fitted model's corners, ROW/fitted
 
 A layout fault's extraction no longer matches the schematic, and the command refuses it before
 any bench runs, so the nine corners of a faulted copy are run here and fail on a missed row.
@@ -14,7 +15,11 @@ any bench runs, so the nine corners of a faulted copy are run here and fail on a
 The model corners are the sizing's own: the metal's series resistance halved at every corner,
 the wires' inductance 20 % low and high and the stacks 25 % more resistive at typical. The
 netlist's branches cannot be split into metal and stack, so "halved" and "25 % more" take the
-whole drawn branch (Rw_), which is harsher than the sizing's corners.
+whole drawn branch (Rw_), which is harsher than the sizing's corners. On a netlist written with the
+fitted model (layout/pex_wired.py --model fitted) the model corners are the fitted model's: each
+fitted term at the ends of its residual over our field solutions (models/em/fit.toml), the spirals'
+Rs at its low end at the cold corners and at its high end at the hot ones, and the same stack corner;
+they are judged together with the nine corners as ROW/fitted.
 
 A binding row that is missed fails the run unless signoff/pending holds it as boa:resim:ROW,
 and a row held there that is met fails it too, so that the list stays true. Pending rows of
@@ -25,17 +30,19 @@ no crossing.
 """
 import argparse
 import concurrent.futures
+import math
 import sys
 import tomllib
 from pathlib import Path
 
-from . import spice
+from . import inductor, spice
 
 LIMITS = Path("signoff/qaf.limits.toml")
 PENDING = Path("signoff/pending")
 PENDING_PREFIX = "boa:resim:"
 BENCH = Path("benches/qaf_ac.sp")
 MODEL = Path("models/sg13g2_spiral.lib")
+LIBRARIES = {"first": MODEL, "fitted": Path("models/sg13g2_spiral_fitted.lib")}
 FIGURES = ("phase_error_deg", "gain_error", "gain_mean")
 FOLDER = Path("build/resim")
 
@@ -80,55 +87,111 @@ def crossings(netlist, folder=FOLDER, workers=None, limits=LIMITS):
 
 
 MODEL_SUFFIX = "/model"
+FITTED_SUFFIX = "/fitted"
+# the netlist's element of each fitted term
+FITTED_KEYS = dict(spiral_l="Ls", spiral_cs="Cs", spiral_cox="Shunt", wire_l="Lw", wire_r="Rw")
 
 
-def model_corners(corners):
-    """The sizing's model corners as (name, corner, element scales) on the specification's corners."""
+def model_corners(corners, model="first", fit=None):
+    """The model corners as (name, corner, element scales) on the specification's corners.
+
+    For the first model the sizing's own; for the fitted one the nine corners themselves, then the
+    corners of devices.model_rows of the fitted model, from the residuals of the fit file.
+    """
     from . import devices
     typical = [name for name, c in corners.items() if c.get("res", "typ") == "typ" and c.get("cap", "typ") == "typ"]
     if len(typical) != 1:
         raise ValueError("the model corners need exactly one typical corner, and there are %d" % len(typical))
-    found = [(name + devices.HALF_RS, corner, dict(Rs=0.5, Rw=0.5)) for name, corner in corners.items()]
-    found += [(name, corners[typical[0]], dict(Lw=scale)) for name, scale in devices.WIRE_L_CORNERS]
+    if model == "first":
+        found = [(name + devices.HALF_RS, corner, dict(Rs=0.5, Rw=0.5)) for name, corner in corners.items()]
+        found += [(name, corners[typical[0]], dict(Lw=scale)) for name, scale in devices.WIRE_L_CORNERS]
+    elif model == "fitted":
+        residuals = inductor.load_fit(inductor.FIT if fit is None else fit).residuals
+        low, high = devices.residual_ends(residuals["spiral_rs"])
+        found = [(name, corner, {}) for name, corner in corners.items()]
+        found += [(name + devices.RS_LOW, corner, dict(Rs=low)) for name, corner in corners.items()
+                  if float(corner["temp"]) < inductor.NOMINAL_TEMPERATURE]
+        found += [(name + devices.RS_HIGH, corner, dict(Rs=high)) for name, corner in corners.items()
+                  if float(corner["temp"]) > inductor.NOMINAL_TEMPERATURE]
+        for term, _ in devices.FITTED_TERMS:
+            for end, value in zip(("low", "high"), devices.residual_ends(residuals[term])):
+                found.append(("%s_%s" % (term, end), corners[typical[0]], {FITTED_KEYS[term]: value}))
+    else:
+        raise ValueError("model=%r is none of %s" % (model, ", ".join(inductor.MODELS)))
     found += [(name, corners[typical[0]], dict(Rw=scale)) for name, scale in devices.STACK_R_CORNERS]
     return found
 
 
+def element_key(name):
+    """The scale that an element of the wired netlist takes, by its name."""
+    if name.startswith("Lw_"):
+        return "Lw"
+    if name.startswith("Rw_"):
+        return "Rw"
+    if name.startswith("RsL"):
+        return "Rs"
+    if name.startswith("CsL"):
+        return "Cs"
+    if name.startswith(("CoxL", "CsiL", "RsiL")):
+        return "Shunt"
+    if name.startswith("L"):
+        return "Ls"
+    return None
+
+
 def scaled_netlist(text, scales):
-    """The netlist with the value of every wire L (Lw_), wire R (Rw_) or spiral Rs (RsL...) scaled."""
+    """The netlist with the value of every element of a key in scales scaled.
+
+    Keys: wire L (Lw_), wire R (Rw_), spiral Rs (RsL...), spiral Ls (the other L), spiral Cs
+    (CsL...) and the spirals' substrate branch (Shunt: CoxL and CsiL times the scale, RsiL
+    over it). With Ls scaled, every K of a spiral's L is divided by the square root of its
+    scale, so that the partial mutual inductances stay.
+    """
     lines, counts = [], {key: 0 for key in scales}
+    spirals = set()
     for line in text.splitlines():
         words = line.split()
-        key = None
-        if words and words[0].startswith("Lw_"):
-            key = "Lw"
-        elif words and words[0].startswith("Rw_"):
-            key = "Rw"
-        elif words and words[0].startswith("RsL"):
-            key = "Rs"
+        if words and element_key(words[0]) == "Ls":
+            spirals.add(words[0])
+    for line in text.splitlines():
+        words = line.split()
+        key = element_key(words[0]) if words else None
+        if words and words[0][0] in "Kk" and "Ls" in scales:
+            try:
+                value = float(words[3]) / math.sqrt(scales["Ls"]) ** sum(name in spirals for name in words[1:3])
+            except (IndexError, ValueError):
+                raise ValueError("unreadable value in %s" % line)
+            if not abs(value) < 1:
+                raise ValueError("%s would couple by %g at Ls times %g" % (words[0], value, scales["Ls"]))
+            lines.append(" ".join(words[:3] + ["%.6g" % value] + words[4:]))
+            continue
         if key is None or key not in scales:
             lines.append(line)
             continue
         try:
-            value = float(words[3])
+            value = inductor.parse_engineering(words[3], "")
         except (IndexError, ValueError):
             raise ValueError("unreadable value in %s" % line)
         counts[key] += 1
-        lines.append(" ".join(words[:3] + ["%.6g" % (value * scales[key])] + words[4:]))
+        scale = 1 / scales[key] if words[0].startswith("RsiL") else scales[key]
+        lines.append(" ".join(words[:3] + ["%.6g" % (value * scale)] + words[4:]))
     missing = sorted(key for key, count in counts.items() if count == 0)
     if missing:
         raise ValueError("the netlist holds no element of %s to scale" % ", ".join(missing))
     return "\n".join(lines) + "\n"
 
 
-def deck(netlist, corner):
-    """The ac bench with its models and the corner's temperature."""
+def deck(netlist, corner, model="first"):
+    """The ac bench with its models, the spiral library of the model and the corner's temperature."""
     models = spice.kit_models()
     res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
     body = BENCH.read_text().splitlines()
+    library = LIBRARIES[model]
+    if not library.is_file():
+        raise spice.SpiceError("no spiral library %s for the %s model" % (library, model))
     header = [".lib %s/cornerRES.lib res_%s" % (models, res),
               ".lib %s/cornerCAP.lib cap_%s" % (models, cap),
-              ".include %s" % MODEL.resolve(), ".include %s" % Path(netlist).resolve(),
+              ".include %s" % library.resolve(), ".include %s" % Path(netlist).resolve(),
               ".temp %g" % float(corner["temp"])]
     return "\n".join(body[:1] + header + body[1:]) + "\n"
 
@@ -153,18 +216,18 @@ def nine_corners(netlist, folder=FOLDER, workers=None, limits=LIMITS):
     return dict(zip(corners, _simulate(jobs, workers))), [row for row in rows if not row.get("samples")]
 
 
-def model(netlist, folder=FOLDER, workers=None, limits=LIMITS):
-    """Figures at every model corner, and the specification's rows without samples."""
+def model(netlist, folder=FOLDER, workers=None, limits=LIMITS, model="first", fit=None):
+    """Figures at every model corner of the model, and the specification's rows without samples."""
     corners, rows = specification(limits)
     if not Path(netlist).is_file():
         raise spice.SpiceError("no netlist %s" % netlist)
     text = Path(netlist).read_text()
     jobs, names = [], []
-    for name, corner, scales in model_corners(corners):
+    for name, corner, scales in model_corners(corners, model, fit):
         variant = Path(folder) / ("%s.spice" % name)
         variant.parent.mkdir(parents=True, exist_ok=True)
         variant.write_text(scaled_netlist(text, scales))
-        jobs.append((deck(variant, corner), Path(folder) / name))
+        jobs.append((deck(variant, corner, model), Path(folder) / name))
         names.append(name)
     return dict(zip(names, _simulate(jobs, workers))), [row for row in rows if not row.get("samples")]
 
@@ -185,10 +248,10 @@ def judge(nominal, rows):
     return verdicts
 
 
-def judge_model(model, rows):
-    """Every row without samples over the model corners, named ROW/model."""
+def judge_model(model, rows, suffix=MODEL_SUFFIX):
+    """Every row without samples over the model corners, named ROW/model (or ROW and the suffix)."""
     verdicts = judge(model, [row for row in rows if not row.get("samples")])
-    return [(name + MODEL_SUFFIX, *rest) for name, *rest in verdicts]
+    return [(name + suffix, *rest) for name, *rest in verdicts]
 
 
 def verdict_table(verdicts):
@@ -207,10 +270,18 @@ def figure_table(heading, figures):
     return lines
 
 
-def report(netlist, verdicts, command, nominal=None, model=None):
+def report(netlist, verdicts, command, nominal=None, model=None, fitted=False):
     lines = ["<!-- Generated by `%s`; rerun it rather than editing this file. -->" % command,
              "# qaf after extraction, with the wires, where the command does not run it", ""]
-    if nominal is not None:
+    if fitted:
+        lines += ["benches/qaf_ac.sp on %s, written with the spiral model and wire resistance fitted to our own field "
+                  "solutions (models/em/fit.toml), at the nine corners of the locked specification and the fitted "
+                  "model's corners: each fitted term (spiral L, Cs and shunt branch, the wires' L and R) at both ends "
+                  "of its residual over the solutions at typical, the spirals' Rs at its low end at every cold corner "
+                  "and at its high end at every hot one, and every drawn branch 25 %% more resistive at typical. The "
+                  "Monte Carlo row is not run. This is not the sign-off, which stays on the first model; a row missed "
+                  "here is held as ROW/fitted." % netlist, ""]
+    elif nominal is not None:
         lines += ["benches/qaf_ac.sp on %s at every corner of the locked specification, with the kit's models, our "
                   "spiral model and the corner's temperature, without the Monte Carlo row. This run is for a layout "
                   "fault's copy, whose extraction the command refuses." % netlist, ""]
@@ -226,6 +297,24 @@ def report(netlist, verdicts, command, nominal=None, model=None):
         lines += [""] + figure_table("corner", nominal)
     if model is not None:
         lines += [""] + figure_table("model corner", model)
+    return "\n".join(lines) + "\n"
+
+
+def beside_table(first_netlist, first, fitted_netlist, fitted):
+    """The nine corners on the first model beside the same corners on the fitted one."""
+    missing = sorted(set(first) - set(fitted))
+    if missing:
+        raise ValueError("the fitted run holds no corner %s" % ", ".join(missing))
+    lines = ["## The first model beside the fitted one", "",
+             "The same drawn block at the specification's corners, %s on the first model (which the sign-off "
+             "judges) and %s on the fitted one." % (first_netlist, fitted_netlist), "",
+             "| corner | phase error, first (deg) | fitted | gain error, first | fitted | mean gain, first | fitted |",
+             "|---|---|---|---|---|---|---|"]
+    for name, values in first.items():
+        other = fitted[name]
+        lines.append("| %s | %.3f | %.3f | %.4f | %.4f | %.4f | %.4f |" % (
+            name, values["phase_error_deg"], other["phase_error_deg"], values["gain_error"], other["gain_error"],
+            values["gain_mean"], other["gain_mean"]))
     return "\n".join(lines) + "\n"
 
 
@@ -279,11 +368,26 @@ def main(argv=None):
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--crossings", action="store_true")
     mode.add_argument("--corners-only", action="store_true")
+    parser.add_argument("--model", default="first", choices=inductor.MODELS,
+                        help="fitted: the nine corners and the fitted model's corners of a netlist on the fitted model")
+    parser.add_argument("--fit", help="the fit file of the fitted model (models/em/fit.toml)")
+    parser.add_argument("--beside", help="with --model fitted: the same block on the first model, whose nine corners "
+                                         "are printed beside the fitted ones")
     arguments = parser.parse_args(argv)
     argv = sys.argv[1:] if argv is None else list(argv)
     command = " ".join(["python -m boa_phase.resim"] + argv)
+    if arguments.model != "first" and (arguments.crossings or arguments.corners_only):
+        sys.stderr.write("resim: --model fitted runs the nine corners and the fitted model corners together\n")
+        return 2
     try:
-        if arguments.crossings:
+        if arguments.model == "fitted":
+            figures, rows = model(arguments.netlist, folder=FOLDER / "fitted", model="fitted", fit=arguments.fit)
+            verdicts = judge_model(figures, rows, FITTED_SUFFIX)
+            text = report(arguments.netlist, verdicts, command, model=figures, fitted=True)
+            if arguments.beside:
+                first, _ = nine_corners(arguments.beside, folder=FOLDER / "beside")
+                text += "\n" + beside_table(arguments.beside, first, arguments.netlist, figures)
+        elif arguments.crossings:
             nominal, rows = crossings(arguments.netlist)
             verdicts = judge(nominal, rows)
             text = crossing_report(arguments.netlist, nominal, verdicts, command)
@@ -304,7 +408,10 @@ def main(argv=None):
     if arguments.crossings:
         return 0
     try:
-        failed = verdict(verdicts, pending_rows(arguments.pending), judged_only=arguments.corners_only)
+        # each model's run holds only its own pending rows, the fitted ones ending in /fitted
+        pending = {name for name in pending_rows(arguments.pending)
+                   if name.endswith(FITTED_SUFFIX) == (arguments.model == "fitted")}
+        failed = verdict(verdicts, pending, judged_only=arguments.corners_only)
     except ValueError as error:
         sys.stderr.write("resim: %s\n" % error)
         return 1

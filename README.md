@@ -42,12 +42,18 @@ ideal networks against a capacitance or a Touchstone load, on the specification'
 
 The kit ships no model for its spiral, so `models/sg13g2_spiral.lib` is our own lumped
 model of it (see `doc/spiral-model.md`), and `xschem/spiral.sym` is our own symbol for it.
+`make em` (outside `make test`) solves the kit's spirals and two TopMetal2 feed lines with the
+field solver Palace, meshed by gmsh through gds2palace (`runs/em-spirals.md`), and `make fit` fits
+the model's coefficients to those solutions (`models/em/fit.toml`, `models/sg13g2_spiral_fitted.lib`).
+The sign-off stays on the first model until the block sized on the fitted one lands; `make
+resim-fitted` runs the laid-out block on the fitted model (`runs/qaf-fitted.md`).
 
 ## Tools
 
 The project needs these tools on the machine: ngspice, Magic, netgen, KLayout (with its
 Python module), xschem, GNU make, Python 3.11 (numpy, scipy, jinja2, lcapy, pymoo, matplotlib and scikit-rf, all from PyPI), the IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`, the machine's sign-off command. `signoff` is the project's sign-off: a block
+`signoff`, the machine's sign-off command. The field solutions of `make em` also need Palace, gds2palace
+and gmsh, from PyPI (`pip install -e ".[em]"`); CI does not run them. `signoff` is the project's sign-off: a block
 is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`.
 `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a
 sign-off.

@@ -190,3 +190,121 @@ The tests in tests/test_inductor.py compare the Mohan term and the whole Ls with
 The characterisation bench prints the shunt capacitance at each pin, Im(Y11 + Y21)/ω at 19.5 GHz with the other pin at 0 V, which shows Cox in series with the substrate branch and leaves out Cs. For spiral_150p the schematic gives 4.86 fF at each pin, and a test compares it with the hand value from Magic's coefficients within 10 %.
 
 We did not compare the model with an EM simulation or a measurement. The sign-off command runs the model only through the cells' extracted netlists, which no row of the specification simulates yet.
+
+## The fitted coefficient set
+
+Beside the first coefficient set above there is a second one, fitted to our own field solutions of the kit's `inductor2` spirals and of two TopMetal2 feed lines. It keeps the model's lumped pi form and every geometry formula, and replaces four things: Mohan's coefficients c1 and c2, Yue and Wong's one-sided skin factor in Rs (by a current-crowding factor of the width), and the capacitance coefficients (by the kit's area and edge coefficients times fitted multipliers, and Cs times a fitted multiplier). The same crowding factor, with a coefficient of its own, gives the resistance of the drawn wires. It is a model fitted to field solutions, not to a measurement, and none was made.
+
+The set is chosen by name. `element_values(w, s, d, nr_r, postsim=0, temperature=27, model="first")` gives the first set bit for bit, and `model="fitted"` reads the fitted coefficients from `models/em/fit.toml`. The default stays "first" everywhere, in the sizing, the extraction and the sign-off, until it is switched on purpose.
+
+| Where | First | Fitted |
+|---|---|---|
+| Python | `element_values(..., model="first")` | `element_values(..., model="fitted")` |
+| ngspice | `models/sg13g2_spiral.lib` | `models/sg13g2_spiral_fitted.lib` |
+| Corner table of the sizing | `devices.corner_table(model="first")` | `devices.corner_table(model="fitted")` |
+| Wired netlist of qaf | `build/pex/qaf_wired.spice` | `build/pex/qaf_wired_fitted.spice` (`layout/pex_wired.py --model fitted`) |
+| Re-simulation | `make resim` (ROW/model) | `make resim-fitted` (ROW/fitted) |
+
+### The fitted form
+
+Lengths are in micrometres as above, and the geometry (d_out, d_avg, ρ, the path lengths l_TM2 and l_TM1, the areas A and free edges P of each metal, the facing lengths and the overlaps) is the same.
+
+| Element | Formula |
+|---|---|
+| L_spiral | μ0 nr_r² d_avg c1/2 (ln(c2/ρ) + c3 ρ + c4 ρ²), with c1 and c2 fitted, c3 = 0 and c4 = 0.19 as Mohan publishes them |
+| Ls | L_spiral + 2 (L_self - M), the feed leads as in the first set |
+| Rs | Σ R_sheet l/w × F(w/δ) over TopMetal2 and TopMetal1, plus the vias |
+| F | 1 + a (w/δ)^b, with δ = √(ρ_metal/(π f μ0)) of each metal at f = 19.5 GHz |
+| tc of Rs | α (1 - (b/2)(F - 1)/F) for each metal, α = 3800 ppm/K (TopMetal2) and 3700 ppm/K (TopMetal1 and the vias) |
+| Cs | k_Cs times the first set's Cs |
+| Cox | (k_area (a_TM2 A_TM2 + a_TM1 A_TM1) + k_edge (e_TM2 P_TM2 + e_TM1 P_TM1))/2 |
+| A_sub | k_area (A_TM2 + A_TM1) + k_edge (P_TM2 e_TM2/a_TM2 + P_TM1 e_TM1/a_TM1) |
+| Csi, Rsi | (A_sub/2) ε_si/h_sub and 2 ρ_sub h_sub/A_sub, as in the first set |
+| Wire R | R_sheet l/w × F_w(w/δ), F_w = 1 + a_w (w/δ)^b with the spirals' b |
+| Wire L | unchanged (Grover's bar in the sizing, the drawn partial-inductance sums after extraction) |
+
+The crowding factor depends on the width over the skin depth, so a wide trace crowds more than a narrow one, which the one-sided skin factor (4.63 in TopMetal2 for every width) does not do. Its temperature coefficient follows because the skin depth grows with the square root of the resistivity, so (w/δ)^b falls as ρ^(-b/2). The substrate area A_sub is, as in the first set, the area that gives the model's Cox with the kit's area coefficients alone, so the substrate branch grows with the fitted Cox and Rsi Csi stays ρ_sub ε_si.
+
+In a drawn wire the width is the one the current sees, the metal's sheet resistance times its current-weighted length over its DC resistance, which is the drawn width of a straight wire. `boa_phase.drawn` records these parts of every branch, and `layout/wire_inductance.py` writes them into the drawn extraction. Only TopMetal2 and TopMetal1 take the fitted factor, because the field solutions hold no other metal. The thin metals of the via stacks keep the skin factor, and the vias and contacts keep their DC resistance. A branch moves with the resistance-weighted coefficient of its metals.
+
+### The fit
+
+`make fit` (`python -m boa_phase.emfit models/em/solutions.csv --checks models/em/checks.csv`) reads the table of field solutions and writes `models/em/fit.toml` and `models/sg13g2_spiral_fitted.lib` from the same numbers. The table holds, for each spiral and feed line at 17, 19.5 and 22 GHz, L = Im(-1/Y21)/ω and R = Re(-1/Y21) with the far end at 0 V, and the shunt capacitance Im(Y11 + Y21)/ω at each side. The fit computes the same quantities from the model's own two-port at each row's frequency, so Cs enters L and R exactly as it does in the field solution, and compares logarithms, so that every row counts by its relative error.
+
+1. Every R of the table is scaled by the volume check of its kind of structure at its own frequency. The grid's solves take the metal as a surface impedance, and the same structure with its metal meshed as a volume with skin layers gave more R: LP 1.305, 1.293 and 1.285 times at 17, 19.5 and 22 GHz, and the 113 um feed loop 1.401, 1.370 and 1.346 times (models/em/checks.csv, Field solutions of the spirals, section Checks). The spirals take LP's ratios and the feed lines the loop's. The ratios are written into the fit file's section volume.
+2. A spiral is left out, with all its rows, where its L, R or shunt C is not positive at some frequency, or where its L moves by more than 10 % from 17 to 22 GHz. Both are signs of a self-resonance near the band, which one lumped section cannot follow (a lumped Ls and Cs move L by 10 % over the band where ω² Ls Cs reaches about 0.2 at 22 GHz).
+3. k_area and k_edge are fitted to the shunt capacitance at both sides.
+4. k_Cs is fitted to the trend of L over frequency alone. Every spiral where the model's Cs moves L by 4 % or more at 22 GHz gets a scale of its own Ls, and one k_Cs is shared by all of them, so that the size of L across the grid is left to c1 and c2.
+5. c1, c2, a and b are fitted to L and R together. For the fit only, the crowding factor takes the skin depth at each row's frequency, because the field's R rises about 20 % over the band and a fixed factor would leave that rise to Cs.
+6. Steps 4 and 5 repeat until k_Cs settles to 1e-9.
+7. a_w is fitted to the feed lines' R with the spirals' b. Our feed line is two TopMetal2 bars of the drawn length at the drawn pitch, 2 (L_self - M) and 2 R_sheet l/w × F_w, and the short piece that joins them is left out.
+
+The residual of each term is the field's value over the model's, less one, at every row used, with the model as it is used (Rs at 19.5 GHz). For Cs there is no value in the table. Each spiral where Cs visibly moves L gets its own scale of Ls and Cs fitted to its own L over frequency, and the residual of Cs is the spread of those scales around the fitted k_Cs. A scale that ends at a bound of its search (an L that falls with frequency, which Cs cannot give) tells nothing and is left out. The wires' L is not fitted, and its residual is the field's L of the feed lines over our bar formulas, less one.
+
+### Coefficients
+
+The fit of `models/em/solutions.csv` (20 spirals and 2 feed lines, of which 10 spirals were used, runs/em-spirals.md) with the volume ratios gave the numbers below, which `models/em/fit.toml` holds.
+
+| Coefficient | First | Fitted |
+|---|---|---|
+| c1 | 1.07 | 0.6901 |
+| c2 | 2.29 | 4.676 |
+| c3, c4 | 0, 0.19 | 0, 0.19 |
+| Rs factor | t/(δ (1 - e^(-t/δ))), 4.63 in TopMetal2 | 1 + 0.2785 (w/δ)^0.6924 |
+| k_area, k_edge | 1, 1 | 1.358, 2.294 |
+| k_Cs | 1 | 1.412 |
+| Wire R factor | 4.63 in TopMetal2 | 1 + 0.2989 (w/δ)^0.6924 |
+| Feed line L, field over our bar formulas | | 1.011 on average |
+
+In TopMetal2 the fitted factor is 1.60 at w = 2 µm, 2.34 at 6.3 µm, 2.58 at 8 µm and 3.55 at 16 µm, and Rs then rises about 3050 ppm/K at 6.3 µm instead of 1990 ppm/K. The table gives the element values of our cells at 27 C in both sets.
+
+| Cell | Ls (pH) | Rs at 19.5 GHz (mΩ) | Cs (fF) | Cox (fF) | Csi (fF) | Rsi (kΩ) |
+|---|---|---|---|---|---|---|
+| LP (w 6.3, d 77.89 µm, 2 turns), first | 688.9 | 6206 | 8.99 | 19.35 | 11.43 | 4.61 |
+| LP, fitted | 567.3 | 3600 | 12.69 | 37.16 | 22.01 | 2.39 |
+| LN (w 11.2, d 59.18 µm, 1 turn), first | 143.8 | 1333 | 2.40 | 13.13 | 8.56 | 6.16 |
+| LN, fitted | 120.7 | 860 | 3.39 | 25.15 | 16.40 | 3.21 |
+| spiral_150p, first | 169.0 | 1942 | 2.22 | 12.24 | 7.98 | 6.60 |
+| spiral_150p, fitted | 138.0 | 1081 | 3.13 | 24.39 | 15.90 | 3.31 |
+
+### Residuals
+
+| Term | Least | Greatest | Over |
+|---|---|---|---|
+| Spiral L of -1/Y21 | -9.9 % | +13.6 % | 30 rows of 10 spirals |
+| Spiral R of -1/Y21, volume-scaled | -24.9 % | +34.2 % | the same |
+| Shunt C at LA | -11.7 % | +12.7 % | the same |
+| Shunt C at LB | -10.6 % | +12.6 % | the same |
+| Shunt C at either side (Cox) | -11.7 % | +12.7 % | the same |
+| Cs | -24.2 % | +147.7 % | LP, spiral_500p and w2_d50_n3 |
+| Feed line L over our bar formulas | -2.8 % | +5.0 % | 6 rows of 2 feed lines |
+| Feed line R, volume-scaled | -8.2 % | +9.0 % | the same |
+
+Most of the R residual is the field's rise of R over the band against a model that holds its 19.5 GHz value at every frequency (about ±10 % for every spiral), and the rest is the narrowest trace (w2_d20_n1, -25 % at 17 GHz) and the widest one-turn spiral (w16_d250_n1). The volume ratios come from one spiral and one feed loop, so a spiral of another width may part from them; that is not in the residual. The L residual is largest for the smallest one-turn spiral (w2_d20_n1, -10 %, where the leads are most of L) and the three-turn w2_d50_n3 (+14 %). The Cs residual is large because the only three-turn spiral in the fit wants 2.5 times the fitted Cs while LP and spiral_500p want 0.84 and 0.76 of it. Three turns of thin trace behave more like a line than like one section, and their shunt capacitance along the winding raises L over frequency as a Cs would, which the model's Cs formula does not hold.
+
+### Model corners
+
+With the fitted model the model corners of the sizing (`devices.model_rows`) and of the re-simulation (`resim.model_corners`) come from the residuals in `models/em/fit.toml`. Each scale is one plus the residual at that end, so a corner moves the model to where the field solutions lie. The order of the two numbers in the file does not matter, because the low corner takes the smaller scale.
+
+| Corners | Where | What moves |
+|---|---|---|
+| the nine corners of the specification | their own | nothing |
+| CORNER_rs_low | every corner below 27 C | the spirals' Rs times one plus its least residual |
+| CORNER_rs_high | every corner above 27 C | the spirals' Rs times one plus its greatest residual |
+| spiral_l_low, spiral_l_high | typical | the spirals' Ls, with their partial mutual inductances kept |
+| spiral_cs_low, spiral_cs_high | typical | the spirals' Cs |
+| spiral_cox_low, spiral_cox_high | typical | the substrate branch (Cox and Csi times the scale, Rsi over it) |
+| wire_l_low, wire_l_high | typical | the wires' L, by the feed lines' L over our bar formulas |
+| wire_r_low, wire_r_high | typical | the wires' R |
+| stacks_r_high | typical | the via stacks and rppd heads 25 % more resistive, as in the first set |
+
+The spirals' Rs at -40 C and 125 C moves with the fitted temperature coefficient above. In the wired netlist a drawn branch cannot be split into metal and stack, so the wires' R corners scale the whole branch (Rw_), stacks and heads included. In the sizing the shunt corner moves Cox, Csi and Rsi together, so that the shunt capacitance lands at the end of its residual. For the first model the guessed corners stay (half Rs at every corner, the wires' L 20 % low and high, the stacks 25 % high).
+
+### What the fit leaves out
+
+- Rs is fixed at its 19.5 GHz value, so the field's rise of R over the band stays in the residual.
+- Spirals near their self-resonance in the band (two turns of 120 µm and more, and most three-turn spirals) are outside the fit and outside the residuals. The block's spirals LP and LN are well inside it.
+- Cs is not in the table and comes from the trend of L over frequency, which the internal inductance of a wide trace also moves. Its residual rests on three spirals.
+- The feed lines are two geometries of one width (5 µm), so a_w is fitted on one w/δ and takes b from the spirals.
+- The surface-impedance solutions are scaled to the volume check of LP and of one feed loop; no other geometry was solved with its metal as a volume.
+- The field solutions use the substrate of 50 Ω cm. Their own checks (mesh, port gap, substrate resistivity) are in Field solutions of the spirals, section Checks, and are not folded into the residuals.

@@ -43,7 +43,7 @@ until that part lands.
      - ``make check-optimum`` runs a small fixed-seed search and holds the figures the
        search reports against figures that the analytic reference recomputes with figure
        code of its own.
-     - ``make check-optimum`` (``boa_phase.check_optimum``) with the two cost-function
+     - ``make check-optimum`` (``boa_phase.search.check_optimum``) with the two cost-function
        ``[[fault]]`` entries of ``signoff/qaf.toml``, which the command's faults check
        passes on every run, and ``tests/test_check_optimum.py`` on hand-built wrong
        reports (a flipped phase difference and a best-point error).
@@ -115,9 +115,9 @@ until that part lands.
      - high
      - One ``floorplan`` module serves the sizing and the layout, gives every wire's R, L
        and C and the area, and the area is a constraint of the search.
-     - ``boa_phase.floorplan`` (``tests/test_floorplan.py``: footprints against what the
+     - ``boa_phase.sg13g2.floorplan`` (``tests/test_floorplan.py``: footprints against what the
        kit's PCell and Magic draw, mirror symmetry, no wire under a spiral) and
-       ``boa_phase.block``, which puts every wire into the sizing's network;
+       ``boa_phase.qaf.block``, which puts every wire into the sizing's network;
        ``runs/qaf-sizing.md`` gives the design point's area. ``layout/qaf.tcl`` draws that
        floorplan, ``tests/test_qaf_layout.py`` holds the GDS to it, and the command
        measures 74,847 um2 on the layout.
@@ -137,7 +137,7 @@ until that part lands.
      - high
      - A vectorised numpy nodal solver ranks. lcapy serves ideal half circuits once per
        topology, and ngspice confirms every reported point.
-     - ``boa_phase.mna`` ranks and ``boa_phase.reference`` builds each topology's half
+     - ``boa_phase.network.mna`` ranks and ``boa_phase.network.reference`` builds each topology's half
        circuit once in lcapy (0.6 to 1.6 s a topology). ``tests/test_mna_ngspice.py``
        holds mna against batch ngspice to 0.05 deg and 0.1 %, and ``runs/throughput.md``
        records the rates of single runs, batch ngspice and mna in one run.
@@ -148,7 +148,7 @@ until that part lands.
      - medium
      - The design point and the comparison point are named apart, and the comparison
        point is searched under the reference's gain and gain error as constraints.
-     - ``runs/hand-sizing.md`` (``python -m boa_phase.handsizing``): the comparison point
+     - ``runs/hand-sizing.md`` (``python -m boa_phase.studies.handsizing``): the comparison point
        is searched under sizing 1's mean gain and gain error. It beats hand sizing in 3 of
        6 topologies, and only where the sweep never moved; against the sweep it loses on
        gain error or mean gain in series_rs, hybrid and rc_q. Open
@@ -190,7 +190,7 @@ until that part lands.
      - A design problem with a Touchstone load must say whether its port is pin to
        ground or differential, and the package stops when the key is missing. A test
        holds that equivalent 90 fF and 45 fF files give the same figures.
-     - ``boa_phase.problem``: a Touchstone load needs ``port = "pin"`` or
+     - ``boa_phase.search.problem``: a Touchstone load needs ``port = "pin"`` or
        ``"differential"`` and stops without it, and ``tests/test_problem.py`` holds that
        90 fF pin files and 45 fF differential files give the same pin admittance. Only
        the mna solver takes such a load yet (pending, ``boa:touchstone_decks``).
@@ -293,7 +293,7 @@ until that part lands.
      - Constraints, a Nelder-Mead refinement from up to three of the best feasible points
        inside the same evaluation count, and a failure that exits 1, writes nothing and
        names the single point that misses least, with each figure and what it misses by.
-     - ``runs/robustness.md`` (``python -m boa_phase.robustness``): seven problems of our
+     - ``runs/robustness.md`` (``python -m boa_phase.studies.robustness``): seven problems of our
        own (three bands, two loads, two Touchstone loads); ``boa-phase size`` meets the
        limits on every problem that the sweep meets, and fails as stated on the 6 to 30
        GHz band. ``tests/test_cli.py`` holds that a failed run writes nothing and keeps an
@@ -346,7 +346,7 @@ until that part lands.
      - high
      - Cox from the kit's Magic area and edge coefficients for TopMetal2 and TopMetal1,
        Cs from the facing length of same-metal edges with Magic's sidewall form, in the
-       model file and in ``boa_phase.inductor`` alike; our cut removes the nofill layers
+       model file and in ``boa_phase.sg13g2.inductor`` alike; our cut removes the nofill layers
        before Magic extracts; the bench prints the shunt capacitance at each pin.
      - ``tests/test_inductor.py`` (Cox and Cs of both cells by hand, a factor of 2 in any
        coefficient fails, the facing lengths against the PCell's polygons),
@@ -375,7 +375,7 @@ until that part lands.
        printed beside it; the model file states both departures; ``spiral_pcell.py``
        refuses a geometry that the PCell's label does not print exactly, and the cut reads
        the label strictly.
-     - ``boa_phase.partial`` and ``tests/test_partial.py`` (bars against Grover, the
+     - ``boa_phase.sg13g2.partial`` and ``tests/test_partial.py`` (bars against Grover, the
        segments against the PCell's polygons, the closed winding at t = 0 within 1 % of
        the current sheet), ``runs/spiral-estimate.md`` (148.5 and 471 pH at the drawn
        thickness, 14 % and 10 % below the model's Ls), ``tests/test_layout_scripts.py``
@@ -416,7 +416,7 @@ until that part lands.
      - An ideal corner-hardened point (L2 near 1 nH) breaks on the spiral model.
      - medium
      - The SG13G2 sizing has the spirals' whole model in the loop.
-     - ``boa_phase.block`` (every spiral as its pi model, its geometry searched);
+     - ``boa_phase.qaf.block`` (every spiral as its pi model, its geometry searched);
        ``tests/test_block.py`` holds the network against ngspice at every corner and the
        device equivalents against the kit's own devices.
    * - Y1
@@ -428,7 +428,7 @@ until that part lands.
      - Every inductance of the block is coupled to every other by partial-inductance sums
        over the drawn segments of wires and spirals, and two corners of our own move every
        wire inductance 20 % low and high.
-     - ``boa_phase.block`` (``inductance_matrix``), ``tests/test_block.py`` (the network
+     - ``boa_phase.qaf.block`` (``inductance_matrix``), ``tests/test_block.py`` (the network
        with its full coupling against ngspice at every corner), ``mna`` coupled groups of
        any size (``tests/test_mna.py``). The first design point re-evaluated so gives
        7.9 deg at 20 % wire inductance (the review's run); the present one holds 3.184 deg
@@ -569,7 +569,7 @@ until that part lands.
      - high
      - Run the sizing's model corners on the extracted netlist and hold each row over them;
        then size against the extracted network's sensitivity.
-     - ``boa_phase.resim`` runs the model corners and judges ``ROW/model`` (tests in
+     - ``boa_phase.studies.resim`` runs the model corners and judges ``ROW/model`` (tests in
        ``tests/test_resim.py``, figures in ``runs/qaf-extracted.md``). The phase row misses
        there and stands on ``signoff/pending`` (``boa:resim:phase_error/model``); sizing
        against it is not done.
@@ -722,7 +722,7 @@ until that part lands.
        geometry grid; let the residuals set the model corners; size the block again on it.
      - ``make em`` (``layout/em_*.py``, ``runs/em-spirals.md``: 20 spirals and 2 feed loops
        at 17, 19.5 and 22 GHz, LP at 642 pH, 3.75 ohm and 13.3 fF, close to the review's),
-       ``make fit`` (``boa_phase.emfit``, ``models/em/fit.toml``, ``runs/em-fit.md``, the
+       ``make fit`` (``boa_phase.sg13g2.emfit``, ``models/em/fit.toml``, ``runs/em-fit.md``, the
        fitted form and coefficients in the spiral inductor model document) with
        ``tests/test_emfit.py`` and ``tests/test_em.py``. On the fitted model the laid-out
        block gives 3.08 deg at typical and 4.54 deg at r_high_c_low_cold, and a gain error of

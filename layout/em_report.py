@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "src"))
 import em_build  # noqa: E402
 import em_grid  # noqa: E402
 import em_solve  # noqa: E402
-from boa_phase import inductor  # noqa: E402
+from boa_phase.sg13g2 import inductor  # noqa: E402
 
 REPORT_FREQUENCY = 19.5e9
 ITF = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"

@@ -27,7 +27,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "src"))
-from boa_phase.inductor import element_values  # noqa: E402
+from boa_phase.sg13g2.inductor import element_values  # noqa: E402
 
 # Below this share of the model's Cox, Magic has lost the fringe of the spiral alone,
 # and below this share of the spiral alone, the whole layout has lost it.

@@ -30,9 +30,9 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "src"))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pex_netlist  # noqa: E402
-from boa_phase import drawn  # noqa: E402
-from boa_phase.inductor import (FIT, MODELS, TM2_SHEET, TM2_TC, TM2_THICKNESS, element_values,  # noqa: E402
-                                load_fit, skin_temperature_coefficient)
+from boa_phase.sg13g2 import drawn  # noqa: E402
+from boa_phase.sg13g2.inductor import (FIT, MODELS, TM2_SHEET, TM2_TC, TM2_THICKNESS, element_values,  # noqa: E402
+                                       load_fit, skin_temperature_coefficient)
 
 PIN_ORDER = {"inductor2": ("LA", "LB", "sub"), "rppd": ("1", "2", "bulk"), "cap_cmim": ("top", "bottom")}
 SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12, "f": 1e-15}

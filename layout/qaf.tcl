@@ -1,4 +1,4 @@
-# Magic script for the qaf block, drawn from the floorplan that boa_phase.floorplan writes
+# Magic script for the qaf block, drawn from the floorplan that boa_phase.qaf.plan_file writes
 # as Tcl: rppd and cap_cmim from the kit's generators, the two spirals from their KLayout
 # PCells, every wire, via stack, guard ring strap and pin as the floorplan gives them.
 # Run from the project's root as: magic -dnull -noconsole -rcfile $MAGICRC layout/qaf.tcl

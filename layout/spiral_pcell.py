@@ -8,7 +8,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "src"))
-from boa_phase.inductor import check_geometry
+from boa_phase.sg13g2.inductor import check_geometry
 
 
 def fail(message):

@@ -21,7 +21,7 @@ import klayout.db as db
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "src"))
-from boa_phase import drawn  # noqa: E402
+from boa_phase.sg13g2 import drawn  # noqa: E402
 
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
@@ -56,7 +56,7 @@ def fail(message):
 
 def floorplan_topology(schematic):
     """Nets, terminals, junctions and branches of the floorplan drawn from the schematic's sizes."""
-    from boa_phase import floorplan
+    from boa_phase.sg13g2 import floorplan
     plan = floorplan.place(drawn.schematic_geometry(schematic))
     nets = {}
     for net, members in floorplan.NETS.items():

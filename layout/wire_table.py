@@ -12,7 +12,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "src"))
-from boa_phase import block, drawn, floorplan, inductor  # noqa: E402
+from boa_phase.qaf import block  # noqa: E402
+from boa_phase.sg13g2 import drawn, floorplan, inductor
 
 SHEETS = {"metal7": (inductor.TM2_SHEET, inductor.TM2_THICKNESS), "metal6": (inductor.TM1_SHEET, inductor.TM1_THICKNESS)}
 

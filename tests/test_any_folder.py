@@ -1,6 +1,8 @@
 from pathlib import Path
 
-from boa_phase import cli, devices, problem
+from boa_phase import cli
+from boa_phase.search import problem
+from boa_phase.sg13g2 import devices
 
 ROOT = Path(__file__).resolve().parents[1]
 SG13G2 = ROOT / "tests" / "cases" / "problems" / "sg13g2.toml"

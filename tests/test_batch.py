@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boa_phase import figures, load, mna, netlist, spice, topology
+from boa_phase.network import batchrun, figures, load, mna, netlist, spice, topology
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "wrdata"
@@ -75,11 +75,11 @@ def close(a, b, rel):
 def test_batch_matches_one_deck_each(name, folder):
     network = topology.get(name)
     chosen = candidates(network)
-    batch = spice.run_batch(network, chosen, FREQS, LOAD, folder / "batch")
+    batch = batchrun.run_batch(network, chosen, FREQS, LOAD, folder / "batch")
     assert batch.voi.shape == batch.voq.shape == (len(chosen), FREQS.size)
     assert batch.simulated == len(chosen) and len(batch.folders) == 1
     for index, values in enumerate(chosen):
-        single = spice.run_batch(network, [values], FREQS, LOAD, folder / ("single%d" % index))
+        single = batchrun.run_batch(network, [values], FREQS, LOAD, folder / ("single%d" % index))
         assert close(batch.voi[index], single.voi[0], 1e-9)
         assert close(batch.voq[index], single.voq[0], 1e-9)
 
@@ -93,8 +93,8 @@ def test_several_decks_keep_the_order(folder):
     network = topology.get("ring_hybrid")
     rng = np.random.default_rng(7)
     chosen = [scaled(base(network), factor) for factor in rng.uniform(0.8, 1.2, 7)]
-    whole = spice.run_batch(network, chosen, FREQS, LOAD, folder / "whole")
-    split = spice.run_batch(network, chosen, FREQS, LOAD, folder / "split", workers=2, per_deck=3)
+    whole = batchrun.run_batch(network, chosen, FREQS, LOAD, folder / "whole")
+    split = batchrun.run_batch(network, chosen, FREQS, LOAD, folder / "split", workers=2, per_deck=3)
     assert [path.name for path in split.folders] == ["deck000", "deck001", "deck002"]
     assert split.simulated == 7
     assert close(split.voi, whole.voi, 1e-9) and close(split.voq, whole.voq, 1e-9)
@@ -104,7 +104,7 @@ def test_several_decks_keep_the_order(folder):
 
 def test_no_load_matches_a_nodal_solve(folder):
     network = topology.get("bridge")
-    batch = spice.run_batch(network, [topology.bridge_values()], FREQS, 0.0, folder)
+    batch = batchrun.run_batch(network, [topology.bridge_values()], FREQS, 0.0, folder)
     voi, voq = nodal(network, topology.bridge_values(), FREQS, 0.0)
     assert close(batch.voi[0], voi, 1e-9) and close(batch.voq[0], voq, 1e-9)
 
@@ -113,7 +113,7 @@ def test_bench_figures_agree_with_the_python_figures(folder):
     signs, wraps = [], []
     for name, network in topology.TOPOLOGIES.items():
         for index, values in enumerate(candidates(network)):
-            printed, voi, voq = spice.bench_figures(network, values, FREQS, LOAD, folder / ("%s%d" % (name, index)))
+            printed, voi, voq = batchrun.bench_figures(network, values, FREQS, LOAD, folder / ("%s%d" % (name, index)))
             expected = figures.figures(FREQS, voi, voq)
             assert printed["phase_error_deg"] == pytest.approx(expected["phase_error_deg"], abs=1e-3)
             assert printed["gain_error"] == pytest.approx(expected["gain_error"], abs=1e-5)
@@ -129,8 +129,8 @@ def test_bench_figures_agree_with_the_python_figures(folder):
 
 def test_bench_vectors_are_the_batch_vectors(folder):
     network = topology.get("ring_raux")
-    _, voi, voq = spice.bench_figures(network, base(network), FREQS, LOAD, folder / "bench")
-    batch = spice.run_batch(network, [base(network)], FREQS, LOAD, folder / "batch")
+    _, voi, voq = batchrun.bench_figures(network, base(network), FREQS, LOAD, folder / "bench")
+    batch = batchrun.run_batch(network, [base(network)], FREQS, LOAD, folder / "batch")
     assert close(voi, batch.voi[0], 1e-9) and close(voq, batch.voq[0], 1e-9)
 
 
@@ -152,34 +152,34 @@ def test_a_broken_deck_names_its_folder(folder, monkeypatch):
     network = topology.get("ring_hybrid")
     spoil(monkeypatch, " cand1\n", " cand9\n", deck_number=1)
     with pytest.raises(spice.SpiceError, match=re.escape(str(folder / "deck001"))):
-        spice.run_batch(network, [base(network)] * 4, FREQS, LOAD, folder, workers=2, per_deck=2)
+        batchrun.run_batch(network, [base(network)] * 4, FREQS, LOAD, folder, workers=2, per_deck=2)
 
 
 def test_a_missing_wrdata_file_fails(folder, monkeypatch):
     network = topology.get("bridge")
     spoil(monkeypatch, "wrdata vectors.txt", "wrdata other.txt")
     with pytest.raises(spice.SpiceError, match=re.escape(str(folder / "deck000")) + ".*no wrdata file"):
-        spice.run_batch(network, [base(network)] * 2, FREQS, LOAD, folder)
+        batchrun.run_batch(network, [base(network)] * 2, FREQS, LOAD, folder)
 
 
 def test_a_missing_vector_fails(folder, monkeypatch):
     network = topology.get("bridge")
     spoil(monkeypatch, "voi1 voq1\n", "voi1\n")
     with pytest.raises(spice.SpiceError, match=re.escape(str(folder / "deck000")) + ".*missing voq1"):
-        spice.run_batch(network, [base(network)] * 2, FREQS, LOAD, folder)
+        batchrun.run_batch(network, [base(network)] * 2, FREQS, LOAD, folder)
 
 
 def test_bad_values_fail_before_any_run(folder):
     network = topology.get("bridge")
     with pytest.raises(ValueError):
-        spice.run_batch(network, [base(network), dict(base(network), L=-1e-10)], FREQS, LOAD, folder, per_deck=1)
+        batchrun.run_batch(network, [base(network), dict(base(network), L=-1e-10)], FREQS, LOAD, folder, per_deck=1)
     assert not folder.exists()
 
 
 def test_stale_decks_are_removed(folder):
     network = topology.get("bridge")
-    spice.run_batch(network, [base(network)] * 3, FREQS, LOAD, folder, per_deck=1, workers=1)
-    spice.run_batch(network, [base(network)], FREQS, LOAD, folder)
+    batchrun.run_batch(network, [base(network)] * 3, FREQS, LOAD, folder, per_deck=1, workers=1)
+    batchrun.run_batch(network, [base(network)], FREQS, LOAD, folder)
     assert sorted(path.name for path in folder.iterdir()) == ["deck000"]
 
 
@@ -224,8 +224,8 @@ def test_swapped_outputs_read_as_swapped(folder):
     turned = replace(network, elements=tuple(replace(element, a=swap.get(element.a, element.a),
                                                       b=swap.get(element.b, element.b))
                                              for element in network.elements))
-    straight = spice.run_batch(network, [base(network)], FREQS, LOAD, folder / "straight")
-    crossed = spice.run_batch(turned, [base(network)], FREQS, LOAD, folder / "crossed")
+    straight = batchrun.run_batch(network, [base(network)], FREQS, LOAD, folder / "straight")
+    crossed = batchrun.run_batch(turned, [base(network)], FREQS, LOAD, folder / "crossed")
     assert close(crossed.voq, -straight.voq, 1e-9) and close(crossed.voi, straight.voi, 1e-9)
 
 
@@ -238,7 +238,7 @@ def test_a_file_load_matches_the_nodal_solve_of_its_admittance(folder):
     network = topology.get("ring_hybrid")
     pin = cascode_load(folder / "fit")
     chosen = [base(network), scaled(base(network), 1.1), scaled(base(network), 0.9)]
-    batch = spice.run_batch(network, chosen, FREQS, pin, folder / "batch", workers=2, per_deck=2)
+    batch = batchrun.run_batch(network, chosen, FREQS, pin, folder / "batch", workers=2, per_deck=2)
     assert len(batch.folders) == 2
     for index, values in enumerate(chosen):
         voi, voq = mna.voi_voq(network, values, FREQS, pin.admittance(FREQS))
@@ -252,8 +252,8 @@ def test_a_file_load_matches_the_nodal_solve_of_its_admittance(folder):
 def test_bench_figures_take_a_file_load(folder):
     network = topology.get("ring_hybrid")
     pin = cascode_load(folder / "fit")
-    printed, voi, voq = spice.bench_figures(network, base(network), FREQS, pin, folder / "bench")
-    batch = spice.run_batch(network, [base(network)], FREQS, pin, folder / "batch")
+    printed, voi, voq = batchrun.bench_figures(network, base(network), FREQS, pin, folder / "bench")
+    batch = batchrun.run_batch(network, [base(network)], FREQS, pin, folder / "batch")
     assert close(voi, batch.voi[0], 1e-9) and close(voq, batch.voq[0], 1e-9)
     expected = figures.figures(FREQS, voi, voq)
     assert printed["phase_error_deg"] == pytest.approx(expected["phase_error_deg"], abs=1e-3)

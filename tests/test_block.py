@@ -4,7 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boa_phase import block, devices, figures, floorplan, inductor, optimize, partial, spice
+from boa_phase.network import batchrun, figures
+from boa_phase.qaf import block
+from boa_phase.search import optimize
+from boa_phase.sg13g2 import devices, floorplan, inductor, partial
 
 ROOT = Path(__file__).resolve().parents[1]
 FREQS = figures.frequencies()
@@ -113,7 +116,7 @@ def test_the_values_are_the_devices_and_the_floorplans(pair, table):
 
 def test_the_nodal_solver_agrees_with_ngspice_at_every_corner(pair):
     rows = [{name: float(value[0, j]) for name, value in pair.values.items()} for j in range(len(pair.table.names))]
-    voi, voq = spice.run_batch(pair.network, rows, FREQS, LOAD, ROOT / "build" / "tests" / "block" / "ngspice")
+    voi, voq = batchrun.run_batch(pair.network, rows, FREQS, LOAD, ROOT / "build" / "tests" / "block" / "ngspice")
     simulated = figures.figures(FREQS, voi, voq)
     solved = block.corner_figures(pair, FREQS, LOAD)
     assert np.allclose(simulated["phase_error_deg"], solved["phase_error_deg"][0], rtol=0, atol=0.01)
@@ -192,7 +195,7 @@ def test_a_sizing_reads_back_and_a_garbled_one_fails(table, tmp_path):
     assert record == problem and variables == pytest.approx(ONE)
     assert stated["phase_error_deg"] == evaluated.worst["phase_error_deg"]
     assert set(corners) == set(table.names)
-    from boa_phase import schematic
+    from boa_phase.network import schematic
     assert schematic.read_sizing(path).geometry["L1"]["nr_r"] == 2
     path.write_text(path.read_text().replace("[variables]", "[other]"))
     with pytest.raises(ValueError, match="variables is missing"):

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from boa_phase import characterise, spice
+from boa_phase.network import spice
+from boa_phase.studies import characterise
 
 MU0 = 4e-7 * math.pi
 EPS0 = 8.8541878128e-12

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from boa_phase import cli, rfreference, spice
+from boa_phase import cli
+from boa_phase.network import batchrun, rfreference, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 QAF = ROOT / "designs" / "qaf.sizing.toml"
@@ -83,12 +84,12 @@ def test_a_reference_just_inside_its_limit_agrees(work, monkeypatch, capsys):
 
 
 def test_a_doubled_capacitor_in_ngspice_alone_fails_the_wired_network(work, monkeypatch, capsys):
-    real = spice.run_batch
+    real = batchrun.run_batch
 
     def doubled(network, rows, *args, **kwargs):
         return real(network, [dict(row, C_CP=2 * row["C_CP"]) for row in rows], *args, **kwargs)
 
-    monkeypatch.setattr(spice, "run_batch", doubled)
+    monkeypatch.setattr(batchrun, "run_batch", doubled)
     assert cli.main(["check", str(sizing(work))]) == 1
     disagreements = [line for line in capsys.readouterr().out.splitlines() if "DISAGREE" in line]
     assert len(disagreements) == 1 and disagreements[0].startswith("  DISAGREE: %s: " % WIRED)

@@ -2,7 +2,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from boa_phase import check_optimum, optimize, reference
+from boa_phase.network import reference
+from boa_phase.search import check_optimum, optimize
 
 GOOD = dict(phase_error_deg=2.2, gain_error=0.135, gain_mean=0.81)
 

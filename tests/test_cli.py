@@ -124,7 +124,7 @@ gain_mean = %s
 
 
 def stated_sizing(tmp_path, change=None):
-    from boa_phase import figures, reference, topology
+    from boa_phase.network import figures, reference, topology
     values = dict(L1=4e-10, C1=2.2e-14, R=49.0, C2=3.5e-13)
     right = reference.figures(topology.get("bridge_rc_q"), values, figures.frequencies(), 9e-14)
     right.update(change or {})
@@ -151,7 +151,7 @@ def test_check_fails_when_the_stated_figures_disagree(tmp_path, monkeypatch, cap
 
 
 def test_check_fails_when_ngspice_and_the_reference_disagree(tmp_path, monkeypatch, capsys):
-    from boa_phase import reference
+    from boa_phase.network import reference
     path, _ = stated_sizing(tmp_path)
     real = reference.figures
     monkeypatch.setattr(reference, "figures",
@@ -195,7 +195,8 @@ def test_a_block_that_misses_writes_nothing_and_names_one_point(tmp_path, capsys
 
 
 def test_a_size_that_fails_in_ngspice_removes_its_work(tmp_path, monkeypatch, capsys):
-    from boa_phase import optimize, spice
+    from boa_phase.search import optimize
+    from boa_phase.network import spice
 
     monkeypatch.chdir(tmp_path)
     real = optimize.confirm

@@ -1,6 +1,6 @@
 import pytest
 
-from boa_phase import devices
+from boa_phase.sg13g2 import devices
 
 
 def test_rppd_geometry_keeps_the_body_2um_long():
@@ -71,7 +71,8 @@ from pathlib import Path
 
 import numpy as np
 
-from boa_phase import inductor, spice
+from boa_phase.network import spice
+from boa_phase.sg13g2 import inductor
 
 SPEC = ["typical", "rc_low_cold", "rc_low_hot", "rc_high_cold", "rc_high_hot",
         "r_low_c_high_cold", "r_low_c_high_hot", "r_high_c_low_cold", "r_high_c_low_hot"]

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boa_phase import drawn, inductor, partial
-from boa_phase.inductor import bar_mutual, bar_self
+from boa_phase.sg13g2 import drawn, inductor, partial
+from boa_phase.sg13g2.inductor import bar_mutual, bar_self
 
 ROOT = Path(__file__).resolve().parents[1]
 ITF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"

@@ -181,7 +181,7 @@ def test_table_writer_refuses_an_unknown_column_and_bad_values(tmp_path):
 
 
 def test_grid_covers_the_sizing_range():
-    from boa_phase import inductor
+    from boa_phase.sg13g2 import inductor
     spirals = [point for point in em_grid.GRID if point["structure"] == "spiral"]
     assert len(spirals) >= 12
     assert {point["turns"] for point in spirals} == {1, 2, 3}

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from boa_phase import figures
+from boa_phase.network import figures
 
 F0 = 19.5e9
 

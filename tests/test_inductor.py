@@ -6,7 +6,8 @@ import subprocess
 
 import pytest
 
-from boa_phase import inductor, spice
+from boa_phase.network import spice
+from boa_phase.sg13g2 import inductor, spiral_estimate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "models" / "sg13g2_spiral.lib"
@@ -304,7 +305,7 @@ def test_garbled_input_fails(w, s, d, turns):
     (" 33.303pH\n", "H", 33.303e-12),
 ])
 def test_engineering_values_are_read(text, unit, value):
-    assert inductor.parse_engineering(text, unit) == pytest.approx(value, rel=1e-12, abs=0)
+    assert spiral_estimate.parse_engineering(text, unit) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text, unit", [
@@ -328,7 +329,7 @@ def test_engineering_values_are_read(text, unit, value):
 ])
 def test_garbled_engineering_values_fail(text, unit):
     with pytest.raises(ValueError):
-        inductor.parse_engineering(text, unit)
+        spiral_estimate.parse_engineering(text, unit)
 
 
 def test_postsim_must_be_0_or_1():

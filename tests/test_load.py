@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boa_phase import figures, load, problem, spice
+from boa_phase.network import figures, load, spice, touchstone
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "problems"
@@ -294,7 +294,7 @@ def test_a_file_scikit_rf_refuses_is_refused(folder, monkeypatch):
 
 
 def test_readers_that_disagree_refuse_the_file(folder, monkeypatch):
-    read = problem.read_touchstone
+    read = touchstone.read
 
     def shifted(path):
         freqs, s11, reference = read(path)
@@ -302,7 +302,7 @@ def test_readers_that_disagree_refuse_the_file(folder, monkeypatch):
         s11[5] *= 1 + 1e-6
         return freqs, s11, reference
 
-    monkeypatch.setattr(problem, "read_touchstone", shifted)
+    monkeypatch.setattr(touchstone, "read", shifted)
     with pytest.raises(load.LoadError, match="scikit-rf and our reader do not read the same data"):
         fitted("load_90f_pin.s1p", "pin", folder)
 

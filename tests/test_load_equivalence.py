@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boa_phase import figures, mna, problem, reference, spice, topology
+from boa_phase.network import batchrun, figures, mna, reference, topology
+from boa_phase.search import problem
 
 CASES = Path(__file__).resolve().parent / "cases" / "problems"
 
@@ -47,7 +48,7 @@ ENGINE_LOADS = ["touchstone_90f_pin.toml", "cascode/touchstone_cascode_pin.toml"
 
 def ngspice_figures(case, folder):
     net = case.topology
-    batch = spice.run_batch(net, [net.published], case.freqs, case.load, folder)
+    batch = batchrun.run_batch(net, [net.published], case.freqs, case.load, folder)
     return figures.figures(case.freqs, batch.voi[0], batch.voq[0])
 
 

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from boa_phase import mna, topology
-from boa_phase.topology import Element, Topology
+from boa_phase.network import batchrun, mna, topology
+from boa_phase.network.topology import Element, Topology
 
 F0 = 19.5e9
 LOAD = 90e-15
@@ -196,13 +196,13 @@ def test_a_transformer_by_hand():
 @pytest.mark.parametrize("k", [-0.05, 0.05])
 @pytest.mark.parametrize("order", [("LP", "LN"), ("LN", "LP")])
 def test_coupling_agrees_with_ngspice(k, order):
-    from boa_phase import figures, spice
+    from boa_phase.network import figures
     net = coupled(first=order[0], second=order[1])
     values = dict(topology.get("ring_hybrid").published, k=k)
     freqs = figures.frequencies()
     voi, voq = mna.voi_voq(net, values, freqs, LOAD)
     folder = "build/tests/mna_coupling/%s_%s_%g" % (order[0], order[1], k)
-    batch = spice.run_batch(net, [values], freqs, LOAD, folder, workers=1)
+    batch = batchrun.run_batch(net, [values], freqs, LOAD, folder, workers=1)
     np.testing.assert_allclose(voi[0], batch.voi[0], rtol=1e-6)
     np.testing.assert_allclose(voq[0], batch.voq[0], rtol=1e-6)
     plain = mna.voi_voq(topology.get("ring_hybrid"), topology.get("ring_hybrid").published, freqs, LOAD)[0]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from boa_phase import figures, mna, spice, topology
+from boa_phase.network import batchrun, figures, mna, topology
 
 FREQS = figures.frequencies()
 FOLDER = "build/tests/mna_ngspice"
@@ -18,7 +18,7 @@ def candidates(net):
 def test_mna_agrees_with_ngspice(name, load):
     net = topology.get(name)
     points = candidates(net)
-    voi, voq = spice.run_batch(net, points, FREQS, load, "%s/%s_%g" % (FOLDER, name, load), workers=1)
+    voi, voq = batchrun.run_batch(net, points, FREQS, load, "%s/%s_%g" % (FOLDER, name, load), workers=1)
     values = {key: np.array([point[key] for point in points]) for key in net.values}
     mna_voi, mna_voq = mna.voi_voq(net, values, FREQS, load)
     simulated = figures.figures(FREQS, voi, voq)

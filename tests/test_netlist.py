@@ -4,8 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from boa_phase import figures, netlist, topology
-from boa_phase import load as loads
+from boa_phase.network import figures, load as loads, netlist, topology
 
 FREQS = figures.frequencies()
 LOAD = 90e-15

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boa_phase import figures, mna, optimize, topology
+from boa_phase.network import figures, mna, topology
+from boa_phase.search import optimize
 
 FREQS_START = figures.frequencies()
 

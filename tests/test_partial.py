@@ -7,8 +7,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from boa_phase import inductor, partial
-from boa_phase.partial import Placement
+from boa_phase.sg13g2 import inductor, partial
+from boa_phase.sg13g2.partial import Placement
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "test_partial"

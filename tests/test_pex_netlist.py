@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from boa_phase.inductor import element_values
+from boa_phase.sg13g2.inductor import element_values
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "pex" / "two_spirals"

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boa_phase.inductor import element_values
+from boa_phase.sg13g2.inductor import element_values
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "pex" / "wired"
@@ -291,7 +291,7 @@ def with_parts(folder):
 
 
 def test_the_fitted_netlist_takes_the_fitted_spiral_and_wires(case):
-    from boa_phase import drawn, inductor
+    from boa_phase.sg13g2 import drawn, inductor
     with_parts(case)
     text = pex_wired.build("pair", str(case / "schematic.spice"), str(case / "extracted.spice"),
                            str(case / "drawn.json"), model="fitted", fit=FIT)

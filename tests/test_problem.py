@@ -5,8 +5,9 @@ import sys
 import numpy as np
 import pytest
 
-from boa_phase import devices, figures, problem, topology
-from boa_phase import load as loads
+from boa_phase.network import figures, load as loads, topology, touchstone
+from boa_phase.search import problem
+from boa_phase.sg13g2 import devices
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "problems"
@@ -136,7 +137,7 @@ def test_pin_and_differential_files_agree():
 
 def test_a_differential_file_read_as_a_pin_is_half_the_load():
     case = problem.load(CASES / "touchstone_45f_differential.toml")
-    freqs, s11, reference = problem.read_touchstone(CASES / "load_45f_differential.s1p")
+    freqs, s11, reference = touchstone.read(CASES / "load_45f_differential.s1p")
     port = (1 - s11) / (1 + s11) / reference
     assert reference == 100.0 and freqs[0] == 16e9 and freqs[-1] == 23e9
     assert np.allclose(port, 2j * np.pi * freqs * 45e-15, rtol=1e-9, atol=0)
@@ -156,8 +157,8 @@ def test_a_refused_problem_names_the_file_and_key(name, words):
 @pytest.mark.parametrize("name, words", TOUCHSTONE_REFUSED)
 def test_a_refused_touchstone_file_names_the_file_and_line(name, words):
     path = CASES / name
-    with pytest.raises(problem.ProblemError) as error:
-        problem.read_touchstone(path)
+    with pytest.raises(touchstone.TouchstoneError) as error:
+        touchstone.read(path)
     message = str(error.value)
     assert message.startswith(str(path))
     assert words in message

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from boa_phase import resim, spice
+from boa_phase.network import spice
+from boa_phase.studies import resim
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "qaf_ac_wired.sh"

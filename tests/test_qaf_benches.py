@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boa_phase import figures, netlist, spice, topology
+from boa_phase.network import batchrun, figures, netlist, spice, topology
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "test_qaf_benches"
@@ -67,7 +67,7 @@ def test_the_ac_bench_reads_the_package_bench_on_the_ideal_ring(tmp_path):
     output, folder = run(AC, ideal.replace(".subckt qaf inp inn ip in qp qn\n", ".subckt qaf inp inn ip in qp qn vss\n"),
                          "ac_ideal")
     printed = spice.printed(output, spice.FIGURES, folder)
-    package, _, _ = spice.bench_figures(design, values, FREQS, 90e-15, tmp_path / "package")
+    package, _, _ = batchrun.bench_figures(design, values, FREQS, 90e-15, tmp_path / "package")
     for name in spice.FIGURES:
         assert printed[name] == pytest.approx(package[name], rel=1e-6), name
 

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from boa_phase import floorplan
+from boa_phase.qaf import plan_file
+from boa_phase.sg13g2 import floorplan
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "qaf.gds"
@@ -229,7 +230,7 @@ layout.write(OUT)
 
 
 def plan():
-    found = floorplan.place(floorplan.sizing_geometry(SIZING))
+    found = floorplan.place(plan_file.sizing_geometry(SIZING))
     floorplan.check(found)
     return found
 

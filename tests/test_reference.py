@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from boa_phase import figures, mna, reference, topology
-from boa_phase.topology import Element, Topology
+from boa_phase.network import batchrun, figures, mna, reference, topology
+from boa_phase.network.topology import Element, Topology
 
 F0 = 19.5e9
 LOAD = 90e-15
@@ -160,12 +160,10 @@ def test_bad_grid_fails(freqs):
 
 
 def test_the_reference_agrees_with_ngspice_at_a_ring_point():
-    from boa_phase import spice
-
     top = topology.get("ring_hybrid")
     values = dict(top.published, R=71.0, Raux=23.0)
     freqs = figures.frequencies()
-    voi, voq = spice.run_batch(top, [values], freqs, LOAD, "build/tests/reference/ring_hybrid", workers=1)
+    voi, voq = batchrun.run_batch(top, [values], freqs, LOAD, "build/tests/reference/ring_hybrid", workers=1)
     simulated = {key: float(value[0]) for key, value in figures.figures(freqs, voi, voq).items()}
     analytic = reference.figures(top, values, freqs, LOAD)
     assert analytic["phase_error_deg"] == pytest.approx(simulated["phase_error_deg"], abs=0.05)

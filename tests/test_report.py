@@ -1,4 +1,4 @@
-from boa_phase import block, report
+from boa_phase.qaf import block, report
 
 INSIDE = dict(R=180.0, Raux=30.0, C1=9e-13, C2=1.3e-13, L1_w=8.0, L1_d=70.0, L1_turns=2.0, L2_w=8.0, L2_d=40.0,
               L2_turns=1.0)

@@ -3,7 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from boa_phase import block, figures, resim, spice
+from boa_phase.network import figures, spice
+from boa_phase.qaf import block
+from boa_phase.sg13g2 import devices
+from boa_phase.studies import resim
 
 ROOT = Path(__file__).resolve().parents[1]
 ROWS = [dict(name="phase_error", figure="ac.phase_error_deg", max=4),
@@ -203,7 +206,7 @@ def test_a_deck_of_the_fitted_model_includes_its_library(tmp_path, monkeypatch):
     netlist = tmp_path / "x.spice"
     netlist.write_text("* empty\n")
     library = tmp_path / "fitted.lib"
-    monkeypatch.setitem(resim.LIBRARIES, "fitted", library)
+    monkeypatch.setitem(devices.LIBRARIES, "fitted", library)
     with pytest.raises(spice.SpiceError, match="no spiral library"):
         resim.deck(netlist, dict(temp=27), "fitted")
     library.write_text("* fitted\n")

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from boa_phase import figures, reference, rfreference, spice, topology
-from boa_phase.topology import Element, Topology
+from boa_phase.network import figures, reference, rfreference, spice, topology
+from boa_phase.network.topology import Element, Topology
 
 F0 = 19.5e9
 LOAD = 90e-15

@@ -2,7 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from boa_phase import figures, problem, robustness
+from boa_phase.network import figures
+from boa_phase.search import problem
+from boa_phase.studies import robustness
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / robustness.CASES

@@ -7,8 +7,9 @@ from dataclasses import replace
 
 import pytest
 
-from boa_phase import cli, schematic, topology
-from boa_phase.topology import Element
+from boa_phase import cli
+from boa_phase.network import schematic, topology
+from boa_phase.network.topology import Element
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "test_schematic"

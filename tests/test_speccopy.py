@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from boa_phase import devices, speccopy
+from boa_phase.sg13g2 import devices, speccopy
 
 ROOT = Path(__file__).resolve().parents[1]
 LOCKED = ROOT / "signoff" / "qaf.limits.toml"
@@ -14,7 +14,7 @@ def test_the_package_copy_is_the_locked_file_after_its_header():
 
 def test_the_header_says_what_made_the_copy():
     first = speccopy.COPY.read_text().splitlines()[0]
-    for words in ("Generated", "signoff/qaf.limits.toml", "python -m boa_phase.speccopy", "Do not edit"):
+    for words in ("Generated", "signoff/qaf.limits.toml", "python -m boa_phase.sg13g2.speccopy", "Do not edit"):
         assert words in first
 
 

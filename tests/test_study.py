@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from boa_phase import figures, study, topology
+from boa_phase.network import figures, topology
+from boa_phase.studies import study
 
 FREQS = figures.frequencies()
 
@@ -29,7 +30,7 @@ def test_corner_figures_are_the_figures_at_each_corner():
     values = topology.bridge_values()
     result = study.corner_figures(net, {k: [v] for k, v in values.items()}, FREQS, FACTORS)
     scaled = dict(values, R=values["R"] * 0.8, C=values["C"] * 1.3)
-    from boa_phase import mna
+    from boa_phase.network import mna
     voi, voq = mna.voi_voq(net, scaled, FREQS, study.LOAD)
     alone = figures.figures(FREQS, voi, voq)
     assert result["phase_error_deg"][0, 1] == pytest.approx(float(alone["phase_error_deg"][0]), rel=1e-12)
@@ -137,7 +138,7 @@ def test_inductor_loss_is_w_l_over_q_in_series_with_every_l():
     assert values["RlossL1"] == pytest.approx(w * 550e-12 / 10.0, rel=1e-12)
     assert values["RlossL2"] == pytest.approx(w * 225e-12 / 10.0, rel=1e-12)
     assert len(lossy.elements) == len(net.elements) + 2
-    from boa_phase import mna
+    from boa_phase.network import mna
     ideal = mna.voi_voq(net, net.published, FREQS, study.LOAD)[0]
     lossy_voi = mna.voi_voq(lossy, values, FREQS, study.LOAD)[0]
     assert not np.allclose(ideal, lossy_voi)

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from boa_phase import topology
+from boa_phase.network import topology
 
 
 def mirrored(key):

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from boa_phase import spice, views
+from boa_phase.network import spice
+from boa_phase.studies import views
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boa_phase import drawn, partial
-from boa_phase.inductor import bar_mutual
+from boa_phase.sg13g2 import drawn, partial
+from boa_phase.sg13g2.inductor import bar_mutual
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"

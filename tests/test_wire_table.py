@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from boa_phase import block, drawn, floorplan
+from boa_phase.qaf import block
+from boa_phase.sg13g2 import drawn, floorplan
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))

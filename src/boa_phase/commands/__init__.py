@@ -1,0 +1,1 @@
+"""The size and check commands of the command line."""

@@ -10,7 +10,7 @@ runs it names.
 
 `make layout` builds `build/gds/qaf.gds` from source; nothing built is committed.
 
-1. `python -m boa_phase.floorplan designs/qaf.sizing.toml --tcl build/gds/qaf_plan.tcl`
+1. `python -m boa_phase.sg13g2.floorplan designs/qaf.sizing.toml --tcl build/gds/qaf_plan.tcl`
    writes the sizing's floorplan as Tcl: every device with its place and orientation,
    every terminal, wire (path, width, metal and its grid-snapped shapes), the crossing of
    the two q1 nets, the via stacks, the guard-ring strap and the seven pins. The floorplan
@@ -126,7 +126,7 @@ was sized on. That row stands on `signoff/pending`.
 
 ## The views at typical
 
-`python -m boa_phase.views` sets the block's figures at typical side by side: the sizing's
+`python -m boa_phase.studies.views` sets the block's figures at typical side by side: the sizing's
 network by mna with the wires and without them, the schematic, `qaf.spice` and
 `qaf_wired.spice`, and then the steps from the sizing's network toward the extraction,
 each putting one drawn part in place of the sizing's own (runs/qaf-views.md).
@@ -188,7 +188,7 @@ Our run on each fault's wired netlist (built in a copy of the tree, as the fault
 Both catches are narrow. In the sizing's own model both Raux shorted give 0.299 and CN
 halved 3.45 deg, inside the phase row (runs/qaf-sizing.md), so the cmim fault is caught only
 because the drawn block is more sensitive than the sizing's network (see the model corners
-above). The figures come from `python -m boa_phase.resim` run, before the command bench
+above). The figures come from `python -m boa_phase.studies.resim` run, before the command bench
 landed, in a copy of the tree with each patch applied and built with `make layout pex`
 (runs/qaf-fault-raux_short.md, runs/qaf-fault-cmim_halved.md); their nine-corner rows are what
 `make resim-corners` judges now.

@@ -1,6 +1,6 @@
 # Spiral inductor model
 
-We model the kit's spiral inductor, the KLayout PCell `inductor2` of library SG13_dev, as one lumped pi section whose element values are computed from the PCell's geometry, the kit's layer stack and the capacitance coefficients of the kit's Magic extraction rules. It is not fitted to a measurement or to an EM simulation, and none was run. The same formulas exist twice, as `.param` expressions in the ngspice subcircuit of `models/sg13g2_spiral.lib` and in `boa_phase.inductor` for Python, and the tests require the two to agree.
+We model the kit's spiral inductor, the KLayout PCell `inductor2` of library SG13_dev, as one lumped pi section whose element values are computed from the PCell's geometry, the kit's layer stack and the capacitance coefficients of the kit's Magic extraction rules. This first coefficient set is not fitted to a measurement or to a field solution. A second set, fitted to our own field solutions with the same form, is described in the section The fitted coefficient set below; no measurement was made of either. The same formulas exist twice, as `.param` expressions in the ngspice subcircuit of `models/sg13g2_spiral.lib` and in `boa_phase.sg13g2.inductor` for Python, and the tests require the two to agree.
 
 A cell instantiates it exactly as the PCell is placed in the layout, for example
 
@@ -92,7 +92,7 @@ The constants are μ0, ε0, the oxide permittivity ε_ox = 4.1 ε0 and the silic
 
 L_spiral is the current-sheet expression of Mohan, Hershenson, Boyd and Lee ("Simple accurate expressions for planar spiral inductances", with its coefficients for the octagon). The leads carry opposite currents, so their loop inductance is twice the difference of the partial self and mutual inductances (Ruehli, "Inductance calculations in a complex integrated circuit environment"). L_self is Grover's expression for a straight bar of rectangular section and M his expression for two parallel filaments of equal length ("Inductance Calculations: Working Formulas and Tables"). We use the centre pitch p for M and not the geometric mean distance of the two bars. Rs and the arrangement of Cs, Cox, Csi and Rsi follow Yue and Wong, while the capacitances themselves come from the kit's Magic coefficients as described below.
 
-Ls is above a partial-inductance sum over the drawn path that accounts for the metal thickness (`boa_phase.partial`, printed beside Ls for every cell in `runs/spiral-estimate.md`), by 14 % for spiral_150p (169 against 148.5 pH) and 10 % for spiral_500p (520 against 471 pH). A design review's filament sum gave 146 pH for spiral_150p. Rs is about twice a 2-D current-crowding estimate, because Yue and Wong's one-sided skin factor is 4.6 at 19.5 GHz where that estimate gives about 2.3. Both stay in the model as they are, so its Q (ωLs/Rs = 10.7 for spiral_150p at 19.5 GHz) is pessimistic.
+Ls is above a partial-inductance sum over the drawn path that accounts for the metal thickness (`boa_phase.sg13g2.partial`, printed beside Ls for every cell in `runs/spiral-estimate.md`), by 14 % for spiral_150p (169 against 148.5 pH) and 10 % for spiral_500p (520 against 471 pH). A design review's filament sum gave 146 pH for spiral_150p. Rs is about twice a 2-D current-crowding estimate, because Yue and Wong's one-sided skin factor is 4.6 at 19.5 GHz where that estimate gives about 2.3. Both stay in the model as they are, so its Q (ωLs/Rs = 10.7 for spiral_150p at 19.5 GHz) is pessimistic.
 
 ### Capacitances
 
@@ -225,11 +225,11 @@ Lengths are in micrometres as above, and the geometry (d_out, d_avg, ρ, the pat
 
 The crowding factor depends on the width over the skin depth, so a wide trace crowds more than a narrow one, which the one-sided skin factor (4.63 in TopMetal2 for every width) does not do. Its temperature coefficient follows because the skin depth grows with the square root of the resistivity, so (w/δ)^b falls as ρ^(-b/2). The substrate area A_sub is, as in the first set, the area that gives the model's Cox with the kit's area coefficients alone, so the substrate branch grows with the fitted Cox and Rsi Csi stays ρ_sub ε_si.
 
-In a drawn wire the width is the one the current sees, the metal's sheet resistance times its current-weighted length over its DC resistance, which is the drawn width of a straight wire. `boa_phase.drawn` records these parts of every branch, and `layout/wire_inductance.py` writes them into the drawn extraction. Only TopMetal2 and TopMetal1 take the fitted factor, because the field solutions hold no other metal. The thin metals of the via stacks keep the skin factor, and the vias and contacts keep their DC resistance. A branch moves with the resistance-weighted coefficient of its metals.
+In a drawn wire the width is the one the current sees, the metal's sheet resistance times its current-weighted length over its DC resistance, which is the drawn width of a straight wire. `boa_phase.sg13g2.drawn` records these parts of every branch, and `layout/wire_inductance.py` writes them into the drawn extraction. Only TopMetal2 and TopMetal1 take the fitted factor, because the field solutions hold no other metal. The thin metals of the via stacks keep the skin factor, and the vias and contacts keep their DC resistance. A branch moves with the resistance-weighted coefficient of its metals.
 
 ### The fit
 
-`make fit` (`python -m boa_phase.emfit models/em/solutions.csv --checks models/em/checks.csv`) reads the table of field solutions and writes `models/em/fit.toml` and `models/sg13g2_spiral_fitted.lib` from the same numbers. The table holds, for each spiral and feed line at 17, 19.5 and 22 GHz, L = Im(-1/Y21)/ω and R = Re(-1/Y21) with the far end at 0 V, and the shunt capacitance Im(Y11 + Y21)/ω at each side. The fit computes the same quantities from the model's own two-port at each row's frequency, so Cs enters L and R exactly as it does in the field solution, and compares logarithms, so that every row counts by its relative error.
+`make fit` (`python -m boa_phase.sg13g2.emfit models/em/solutions.csv --checks models/em/checks.csv`) reads the table of field solutions and writes `models/em/fit.toml` and `models/sg13g2_spiral_fitted.lib` from the same numbers. The table holds, for each spiral and feed line at 17, 19.5 and 22 GHz, L = Im(-1/Y21)/ω and R = Re(-1/Y21) with the far end at 0 V, and the shunt capacitance Im(Y11 + Y21)/ω at each side. The fit computes the same quantities from the model's own two-port at each row's frequency, so Cs enters L and R exactly as it does in the field solution, and compares logarithms, so that every row counts by its relative error.
 
 1. Every R of the table is scaled by the volume check of its kind of structure at its own frequency. The grid's solves take the metal as a surface impedance, and the same structure with its metal meshed as a volume with skin layers gave more R: LP 1.305, 1.293 and 1.285 times at 17, 19.5 and 22 GHz, and the 113 um feed loop 1.401, 1.370 and 1.346 times (models/em/checks.csv, Field solutions of the spirals, section Checks). The spirals take LP's ratios and the feed lines the loop's. The ratios are written into the fit file's section volume.
 2. A spiral is left out, with all its rows, where its L, R or shunt C is not positive at some frequency, or where its L moves by more than 10 % from 17 to 22 GHz. Both are signs of a self-resonance near the band, which one lumped section cannot follow (a lumped Ls and Cs move L by 10 % over the band where ω² Ls Cs reaches about 0.2 at 22 GHz).

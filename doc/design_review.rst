@@ -721,7 +721,9 @@ until that part lands.
      - Fit the model's coefficients, keeping its form, to our own field solutions over a
        geometry grid; let the residuals set the model corners; size the block again on it.
      - ``make em`` (``layout/em_*.py``, ``runs/em-spirals.md``: 20 spirals and 2 feed loops
-       at 17, 19.5 and 22 GHz, LP at 642 pH, 3.75 ohm and 13.3 fF, close to the review's),
+       at 17, 19.5 and 22 GHz, LP at 642 pH, 3.75 ohm and 13.3 fF, close to the review's;
+       run again from a clean clone in 52 minutes on 4 cores, which wrote both tables
+       identical to the committed ones),
        ``make fit`` (``boa_phase.sg13g2.emfit``, ``models/em/fit.toml``, ``runs/em-fit.md``, the
        fitted form and coefficients in the spiral inductor model document) with
        ``tests/test_emfit.py`` and ``tests/test_em.py``. On the fitted model the laid-out

@@ -95,6 +95,22 @@ each output pin or a one-port Touchstone file of the next stage's input, which s
 the file is fitted by vector fitting to a small R, L and C subcircuit, and a fit worse than 0.5 % in
 admittance stops the run.
 
+## The package
+
+`src/boa_phase` is split into subpackages, each of which imports only from itself and from those above
+it in this table (`tests/test_package.py` holds that, and that no import goes round a circle).
+
+| subpackage | holds |
+|---|---|
+| `network` | the network core: topologies, the figures, the nodal solver, the lcapy and scikit-rf references, loads and Touchstone files, netlists, ngspice runs and batches, schematics |
+| `sg13g2` | the SG13G2 devices: the spiral model and its fit to field solutions, partial inductances, drawn wires, device equivalents at the kit's corners, the floorplan, the package's copy of the specification |
+| `search` | design problems, the optimiser and the check of its cost function |
+| `qaf` | the block: its device-level network and sizing, the floorplan file the layout reads, the sizing report |
+| `commands` | the `size` and `check` commands |
+| `studies` | the corner study, hand sizing, convergence, robustness, throughput, our re-simulation of the extracted block, the views and the characterisation |
+
+The command line (`boa_phase.cli`) sits on top of all of them.
+
 ## Open items
 
 `signoff/pending` lists every figure, cell, view and fault of the plan that is not met

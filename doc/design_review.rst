@@ -753,3 +753,9 @@ until that part lands.
        (LP) and 1.37 (feed loop) times the R of the surface impedance at 19.5 GHz, and the
        fit scales every R of the table by those ratios. No other spiral was solved with its
        metal as a volume.
+   * - W1
+     - Documents omitted the drive and load the rows need, gave the views' gap as 0.70 deg
+       (our runs: 1.28) and called the first model's Q pessimistic.
+     - medium
+     - Rewrite those passages.
+     - README, qaf layout and spiral model documents, ``signoff/pending``.

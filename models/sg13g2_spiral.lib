@@ -16,7 +16,9 @@
 * thickness, by about 14 % for w=8u s=2.1u d=66u nr_r=1 (169 against 148.5 pH).
 * Rs is about twice a 2-D current-crowding estimate, because Yue and Wong's one-sided
 * skin factor is 4.6 at 19.5 GHz where the 2-D estimate gives about 2.3.
-* Both are kept as they are, so the model's Q is pessimistic.
+* Both are kept as they are, so the model's Q is below what our field solutions give.
+* That is no safe bound on a network sized with it: the block misses its phase and gain
+* rows on the fitted model (signoff/pending).
 * postsim=1 is for extracted netlists. It keeps Rs, Ls and Cs and drops Cox, Csi and
 * Rsi, because the extraction writes each spiral's substrate branch itself and leaves
 * out the coupling between the spiral's own two nets.

@@ -25,6 +25,12 @@ own model corners on the wired netlist, and fails on a missed row; `make views` 
 block's figures at typical in every view beside the sizing's own, and `make crossings`
 (outside `make test`) runs the crossings of the specification's ranges
 (`runs/qaf-extracted.md`, `runs/qaf-views.md`, `runs/qaf-crossings.md`).
+The rows hold only as the specification's bench drives and loads the block: inp and inn at
++0.5 V and -0.5 V against vss from sources of zero impedance, 90 fF from every output pin to
+vss, and I and Q taken differentially. Common mode at the inputs comes out as a differential
+error. A floating source fails the phase and gain error rows, and 2 ohm in series with each
+input, 96 fF or 72 fF on every output pin, or 99 fF on the Q pins with 90 fF on the I pins
+fails the phase row.
 
 Under the block lie the central cells, each with a schematic, a layout, an extracted netlist
 and a characterisation at 19.5 GHz, and the package core: two families of networks (the ring

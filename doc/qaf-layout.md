@@ -107,8 +107,16 @@ digits (`tests/test_qaf_ac_wired.py`). `benches/qaf_ac.sp` itself stays a plain 
 `signoff sim` and our own runs can use.
 
 So the command judges the nine corners and the Monte Carlo row (40 samples at each of its
-five corners, the command's own seeds) on the wired network. Every row is met there
-(runs/qaf-signoff.md).
+five corners, the command's own seeds) on the wired network. Every row is met there on the
+first spiral model (runs/qaf-signoff.md); on the fitted model the phase and gain rows fail
+(signoff/pending).
+
+The rows hold only as the specification's bench drives and loads the block: inp and inn
+at +0.5 V and -0.5 V against vss from sources of zero impedance, 90 fF from every output
+pin to vss, and I and Q taken differentially. Common mode at the inputs comes out as a
+differential error. A floating source fails the phase and gain error rows, and 2 ohm in
+series with each input, 96 fF or 72 fF on every output pin, or 99 fF on the Q pins with
+90 fF on the I pins fails the phase row.
 
 `make resim` runs only what the command does not: the sizing's own model corners on
 `qaf_wired.spice`. These are every specification corner with the metal's series resistance
@@ -153,10 +161,11 @@ error at typical. Its steps found, in the sizing's network:
 and in the extraction, the rppd poly counted twice (above).
 
 What is left between the two at typical is in runs/qaf-views.md. The check covers typical
-only, and the design review found the two parting by up to 0.7 deg at the specification's
-corners (pending); the drawn paths' resistance reads
-10 to 20 % above the sizing's count of cuts and strips (the skin effect in the stacks and
-the crowding where a wire enters a stack), which is why the sizing now holds a corner with
+only. At the specification's corners the two part by up to 1.28 deg, at r_high_c_low_hot
+(1.275 deg in the sizing, 2.552 deg on the wired netlist; runs/qaf-sizing.md,
+runs/qaf-signoff.md), and no comparison at every corner is built (pending). The drawn
+paths' resistance reads 10 to 20 % above the sizing's count of cuts and strips (the skin
+effect in the stacks and the crowding where a wire enters a stack), which is why the sizing now holds a corner with
 that resistance 25 % high.
 
 ## The layout faults

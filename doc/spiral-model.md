@@ -92,7 +92,7 @@ The constants are μ0, ε0, the oxide permittivity ε_ox = 4.1 ε0 and the silic
 
 L_spiral is the current-sheet expression of Mohan, Hershenson, Boyd and Lee ("Simple accurate expressions for planar spiral inductances", with its coefficients for the octagon). The leads carry opposite currents, so their loop inductance is twice the difference of the partial self and mutual inductances (Ruehli, "Inductance calculations in a complex integrated circuit environment"). L_self is Grover's expression for a straight bar of rectangular section and M his expression for two parallel filaments of equal length ("Inductance Calculations: Working Formulas and Tables"). We use the centre pitch p for M and not the geometric mean distance of the two bars. Rs and the arrangement of Cs, Cox, Csi and Rsi follow Yue and Wong, while the capacitances themselves come from the kit's Magic coefficients as described below.
 
-Ls is above a partial-inductance sum over the drawn path that accounts for the metal thickness (`boa_phase.sg13g2.partial`, printed beside Ls for every cell in `runs/spiral-estimate.md`), by 14 % for spiral_150p (169 against 148.5 pH) and 10 % for spiral_500p (520 against 471 pH). A design review's filament sum gave 146 pH for spiral_150p. Rs is about twice a 2-D current-crowding estimate, because Yue and Wong's one-sided skin factor is 4.6 at 19.5 GHz where that estimate gives about 2.3. Both stay in the model as they are, so its Q (ωLs/Rs = 10.7 for spiral_150p at 19.5 GHz) is pessimistic.
+Ls is above a partial-inductance sum over the drawn path that accounts for the metal thickness (`boa_phase.sg13g2.partial`, printed beside Ls for every cell in `runs/spiral-estimate.md`), by 14 % for spiral_150p (169 against 148.5 pH) and 10 % for spiral_500p (520 against 471 pH). A design review's filament sum gave 146 pH for spiral_150p. Rs is about twice a 2-D current-crowding estimate, because Yue and Wong's one-sided skin factor is 4.6 at 19.5 GHz where that estimate gives about 2.3. Both stay in the model as they are, so its Q (ωLs/Rs = 10.7 for spiral_150p at 19.5 GHz) is below what our field solutions give. That is no safe bound on a network sized with it: the block misses its phase and gain rows on the fitted model (signoff/pending).
 
 ### Capacitances
 

@@ -165,8 +165,8 @@ only. At the specification's corners the two part by up to 1.28 deg, at r_high_c
 (1.275 deg in the sizing, 2.552 deg on the wired netlist; runs/qaf-sizing.md,
 runs/qaf-signoff.md), and no comparison at every corner is built (pending). The drawn
 paths' resistance reads 10 to 20 % above the sizing's count of cuts and strips (the skin
-effect in the stacks and the crowding where a wire enters a stack), which is why the sizing now holds a corner with
-that resistance 25 % high.
+effect in the stacks and the crowding where a wire enters a stack), which is why the sizing
+now holds a corner with that resistance 25 % high.
 
 ## The layout faults
 
